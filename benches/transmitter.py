@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+"""Whole-transmitter benches: pulse, wake and sleep, with the sequencer as standard cells."""
+
+import argparse
+import sys
+
+import numpy as np
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sonedge import decks, measure  # noqa: E402
+from sonedge.waves import read_wrdata  # noqa: E402
+
+TARGET = 7.0e9
+PERIOD = 250e-9
+EN_AT = 5e-9
+# range 1, coarse 16: near 7 GHz at typical, banks mostly at the 1.1 V reference
+SLEEP_CODE = (1 << 9) | (16 << 4)
+
+
+def find_code(target=TARGET):
+    """Short search on a loaded slice: coarse codes at mid fine in both ranges, then every fine code near the target."""
+    def code(range_bit, coarse, fine):
+        return (range_bit << 9) | (coarse << 4) | fine
+
+    first = [code(r, c, 8) for r in (0, 1) for c in range(0, 32, 2)]
+    found = decks.parse_sweep(decks.run(decks.slice_deck(first), "search_coarse"), first)
+    near = sorted((abs(fc - target), key) for key, (fc, _) in found.items() if fc > 0)
+    if not near:
+        raise SystemExit("no code of the search fired the slice")
+    base = near[0][1]
+    range_bit, coarse = base >> 9, (base >> 4) & 31
+    second = [code(range_bit, c, f) for c in range(max(coarse - 2, 0), min(coarse + 3, 32)) for f in range(0, 16, 3)]
+    found |= decks.parse_sweep(decks.run(decks.slice_deck(second), "search_fine"), second)
+    fc, best = min((abs(fc - target), key) for key, (fc, _) in found.items() if fc > 0)
+    return best, found[best][0]
+
+
+def sources(code, amp_table, trigs, awake=True):
+    lines = ["vdd vpwr 0 {vdd}",
+             "rrefh vrefh_src refhi 100", "vrefh vrefh_src 0 {vrefh}",
+             "rrefl vrefl_src reflo 100", "vrefl vrefl_src 0 {vrefl}",
+             "* host pins through 100 ohm with 100 ps edges"]
+    if awake:
+        # the host starts clk with en; its first rising edge comes 5 ns after en
+        lines += [f"ven en_src 0 pwl(0 0 {EN_AT} 0 {EN_AT + 1e-10} {{vdd}})",
+                  f"vclk clk_src 0 pulse(0 {{vdd}} {EN_AT + 5e-9} 50p 50p 4.95n 10n)"]
+    else:
+        lines += ["ven en_src 0 0", "vclk clk_src 0 0"]
+    lines += ["ren en_src en 100", "rclk clk_src clk 100",
+              "vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})", "rrst rst_src rst_n 100"]
+    points = ["0 0"]
+    for start in trigs:
+        points += [f"{start} 0", f"{start + 1e-10} {{vdd}}", f"{start + 20e-9} {{vdd}}", f"{start + 20.1e-9} 0"]
+    lines += [f"vtrig trig_src 0 pwl({' '.join(points)})", "rtrig trig_src trig 100"]
+    lines += ["vhi host_hi 0 {vdd}"]
+    for bit, value in enumerate(decks.code_bits(code)):
+        lines.append(f"rcode{bit} {'host_hi' if value else '0'} code{bit} 1k")
+    for index, value in enumerate(decks.amp_bits(amp_table)):
+        lines.append(f"ramp{index} {'host_hi' if value else '0'} amp{index} 1k")
+    codes = " ".join(f"code{bit}" for bit in range(10))
+    amps = " ".join(f"amp{index}" for index in range(decks.UNITS * decks.BITS))
+    lines += [f"xtop vpwr 0 refhi reflo RFOUT clk rst_n en trig {codes} {amps} ready se_top",
+              "rload RFOUT 0 50"]
+    return lines
+
+
+def deck(code, amp_table, trigs, stop, saves, step="100p", awake=True):
+    lines = ["* sonedge transmitter", *decks.includes(with_sequencer=True),
+             *sources(code, amp_table, trigs, awake),
+             ".option method=gear reltol=1e-4 trtol=1",
+             f".tran {step} {stop}",
+             ".save " + " ".join(saves),
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata waves.txt " + " ".join(saves), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+UNIT_NODES = [f"v(xtop.xcore.xchain.e{unit})" for unit in range(decks.UNITS)]
+UNIT_SUPPLIES = [f"v(xtop.xcore.xchain.vddd{unit})" for unit in range(decks.UNITS)]
+SUPPLIES = ["i(vdd)", "i(vrefh)", "i(vrefl)", "v(vrefh_src)", "v(vrefl_src)"]
+
+
+def drawn(waves, start, stop):
+    total, _ = measure.energy_drawn_total(waves.t, {
+        "vdd": (decks.corner_parameter("vdd"), waves["i(vdd)"]),
+        "vrefh": (waves["v(vrefh_src)"], waves["i(vrefh)"]),
+        "vrefl": (waves["v(vrefl_src)"], waves["i(vrefl)"]),
+    }, start, stop)
+    return total
+
+
+def pulse():
+    code, fc_slice = find_code()
+    trig = EN_AT
+    stop = EN_AT + PERIOD
+    saves = ["v(RFOUT)", "v(en)", *SUPPLIES, UNIT_NODES[0], UNIT_NODES[-1], UNIT_SUPPLIES[0], UNIT_SUPPLIES[-1]]
+    decks.run(deck(code, decks.GAUSSIAN, [trig], stop, saves), "pulse")
+    waves = read_wrdata(decks.environment()["SIGNOFF_DIR"] / "waves.txt")
+    rf = waves["v(RFOUT)"]
+    fit = measure.gaussian_fit(waves.t, rf)
+    fc_rf = measure.rf_fc(waves.t, rf)
+    t0 = measure.crossings(waves.t, waves[UNIT_NODES[0]], 0.5 * waves[UNIT_SUPPLIES[0]], "fall")
+    t31 = measure.crossings(waves.t, waves[UNIT_NODES[-1]], 0.5 * waves[UNIT_SUPPLIES[-1]], "rise")
+    if len(t0) == 0 or len(t31) == 0:
+        raise SystemExit("the fire edge did not reach unit 31")
+    fc_chain = 31 / (2 * (t31[0] - t0[0]))
+    print(f"code = {code}")
+    print(f"slice_fc_ghz = {fc_slice / 1e9:.4f}")
+    print(f"chain_fc_ghz = {fc_chain / 1e9:.4f}")
+    print(f"rf_fc_ghz = {fc_rf / 1e9:.4f}")
+    print(f"fc_error_pct = {100 * abs(fc_rf - TARGET) / TARGET:.3f}")
+    print(f"energy_pj = {measure.energy_into(waves.t, rf, 50.0) * 1e12:.4f}")
+    print(f"drawn_pj = {drawn(waves, EN_AT, stop) * 1e12:.3f}")
+    print(f"envelope_error_pct = {fit.error_pct:.3f}")
+    print(f"envelope_fwhm_ns = {fit.fwhm * 1e9:.4f}")
+    print(f"first_edge_ns = {(t0[0] - EN_AT) * 1e9:.3f}")
+    # current pushed into the 0.6 V reference (positive: the host must sink it)
+    sink = measure.window(waves.t, waves["i(vrefl)"], EN_AT, stop)
+    print(f"vrefl_sink_avg_ua = {np.trapezoid(sink[1], sink[0]) / (stop - EN_AT) * 1e6:.3f}")
+    print(f"vrefl_sink_peak_ma = {sink[1].max() * 1e3:.4f}")
+
+
+def wake():
+    code, _ = find_code()
+    # 100 ns between trigs leaves the banks less recharge time than 4 MHz does, so drift shows sooner
+    spacing = 100e-9
+    trigs = [EN_AT + n * spacing for n in range(5)]
+    stop = trigs[-1] + 100e-9
+    saves = ["v(en)", UNIT_NODES[0], UNIT_NODES[-1], UNIT_SUPPLIES[0], UNIT_SUPPLIES[-1]]
+    decks.run(deck(code, decks.GAUSSIAN, trigs, stop, saves), "wake")
+    waves = read_wrdata(decks.environment()["SIGNOFF_DIR"] / "waves.txt")
+    en_at = measure.crossings(waves.t, waves["v(en)"], 0.5 * decks.corner_parameter("vdd"), "rise")
+    t0 = measure.crossings(waves.t, waves[UNIT_NODES[0]], 0.5 * waves[UNIT_SUPPLIES[0]], "fall")
+    t31 = measure.crossings(waves.t, waves[UNIT_NODES[-1]], 0.5 * waves[UNIT_SUPPLIES[-1]], "rise")
+    if len(en_at) == 0 or len(t0) < 5 or len(t31) < 5:
+        raise SystemExit(f"expected five pulses, saw {len(t0)} first-unit and {len(t31)} last-unit edges")
+    fc = [31 / (2 * (t31[n] - t0[n])) for n in range(5)]
+    print(f"first_pulse_ns = {(t0[0] - en_at[0]) * 1e9:.3f}")
+    print(f"fc_drift_mhz = {abs(fc[0] - fc[4]) / 1e6:.3f}")
+    print(f"fc_first_ghz = {fc[0] / 1e9:.4f}")
+    print(f"fc_fifth_ghz = {fc[4] / 1e9:.4f}")
+
+
+def sleep():
+    # power-down from the start, clock stopped; the banks settle on their references first
+    stop = 1e-6
+    saves = SUPPLIES
+    decks.run(deck(SLEEP_CODE, decks.GAUSSIAN, [], stop, saves, step="1n", awake=False), "sleep")
+    waves = read_wrdata(decks.environment()["SIGNOFF_DIR"] / "waves.txt")
+    start = 0.5e-6
+    energy = drawn(waves, start, stop)
+    print(f"power_uw = {energy / (stop - start) * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=("pulse", "wake", "sleep"))
+    {"pulse": pulse, "wake": wake, "sleep": sleep}[parser.parse_args().bench]()

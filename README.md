@@ -1,0 +1,58 @@
+# sonedge
+
+sonedge is an impulse-radio UWB transmitter for 6.5 to 7.5 GHz on IHP SG13G2, built as a hard macro for an energy-harvesting sensor node. A fire edge runs down 32 single-inverter delay units. Each unit has its own supply node (vddd), which is set before every pulse by charge sharing between its capacitor C0 and a 5-bit coarse and a 4-bit fine bank of cap_cmim units precharged to 1.1 V or 0.6 V. The unit delay δ, and with it fc = 1/(2δ), is therefore set by a 10-bit code in steps of about 20 MHz, with no buffer and no idle current. Each unit's edge starts an impulse, the routers and the α and β combiners turn even-unit impulses into PA pull-downs and odd-unit impulses into pull-ups, and a 4-bit inverter PA with an integrated matching network sends a Gaussian-shaped pulse into 50 Ω. A SystemVerilog sequencer on the kit's standard cells runs sleep, wake, charge sharing, firing and recharge.
+
+```
+ trig,en,clk ─► sequencer ─► line drivers ─► pre_hi/lo[9:0] (true and complement), share, arm, fire, park
+                   │ fire
+                   ▼
+ VREFH,VREFL ─► [slice 0]─►[slice 1]─► … ─►[slice 31]─►[end unit]   slice = unit on vddd + C0 + banks
+                 │ch[3:0]    │ch[3:0]         │ch[3:0]                       + impulse gate + router on gated VDD
+                 ▼ even k    ▼ odd k
+           α combiners (4 bits × 2 phases)   β combiners (4 bits × 2 phases)   amp bits enable the legs
+                 └──► one-shots ──► PA: 4 binary slices, drivers, park ──► MN (cmim in core) ─► coils, pad ─► RFOUT
+```
+
+This is a first cut: every block exists as transistors and the whole transmitter runs in ngspice with the sequencer as standard cells, but several rows of the specification are not met yet. They stand in `signoff/pending` with their reasons.
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.14 to 1.32 V |
+| VREFH | reference | 1.1 V from the host; benches feed it through 100 Ω |
+| VREFL | reference | 0.6 V from the host; benches feed it through 100 Ω. It must sink current as well as source it, because banks precharged to 1.1 V return their charge to it after each pulse (figures in the results table) |
+| RFOUT | output | to the 50 Ω antenna through the matching network and pad |
+| clk | input | 100 MHz from the host, stopped while en is low |
+| rst_n | input | asynchronous reset, active low |
+| en | input | wake when high, power-down when low |
+| trig | input | a rising edge requests one pulse (4 MHz PRR nominal) |
+| code[9:0] | input | range [9], coarse [8:4] and fine [3:0], static while en is high |
+| amp[127:0] | input | 4 bits per unit (amp[4k+b] is bit b of unit k), static while en is high |
+| ready | output | a trig will be accepted |
+
+## Commands
+
+```
+make pulse     # one pulse at typical; waveform.png and spectrum.png under build/plots
+make test      # unit tests, then signoff run on each configuration in signoff/
+```
+
+`make test` needs the `signoff` command, which is the project's sign-off tool and is installed on the project's machines. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. `.ci/run` installs what the project uses and calls `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one leaf block a file (hand-written SPICE); circuits/levels/ holds the slice, chain, core and top, with estimated wire loads |
+| rtl/, synth/ | the sequencer and its synthesis to the kit's standard cells |
+| benches/ | the benches that signoff runs, and the sequencer's Icarus benches |
+| sonedge/ | measurement code, deck writers and plots (Python) |
+| scripts/ | the generator of the repetitive netlists (banks, combiner, levels) |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, delay range, CPU times, block notes and design failures |
+| tests/ | unit tests of the measurement code |

@@ -20,21 +20,45 @@ SLEEP_CODE = (1 << 9) | (16 << 4)
 
 
 def find_code(target=TARGET):
-    """Short search on a loaded slice: coarse codes at mid fine in both ranges, then every fine code near the target."""
+    """Short search on a loaded slice: the range, then the coarse code by bisection, then the fine code."""
+    runs = []
+
+    def fc_of(code):
+        found = decks.parse_sweep(decks.run(decks.slice_deck([code]), f"search{len(runs)}"), [code])
+        runs.append((code, found[code][0]))
+        return found[code][0]
+
     def code(range_bit, coarse, fine):
         return (range_bit << 9) | (coarse << 4) | fine
 
-    first = [code(r, c, 8) for r in (0, 1) for c in range(0, 32, 2)]
-    found = decks.parse_sweep(decks.run(decks.slice_deck(first), "search_coarse"), first)
-    near = sorted((abs(fc - target), key) for key, (fc, _) in found.items() if fc > 0)
-    if not near:
-        raise SystemExit("no code of the search fired the slice")
-    base = near[0][1]
-    range_bit, coarse = base >> 9, (base >> 4) & 31
-    second = [code(range_bit, c, f) for c in range(max(coarse - 2, 0), min(coarse + 3, 32)) for f in range(0, 16, 3)]
-    found |= decks.parse_sweep(decks.run(decks.slice_deck(second), "search_fine"), second)
-    fc, best = min((abs(fc - target), key) for key, (fc, _) in found.items() if fc > 0)
-    return best, found[best][0]
+    # vddd rises with 5 coarse steps plus the fine code, so bisection holds within one range
+    range_bit = 0 if fc_of(code(0, 31, 15)) >= target else 1
+    low, high = 0, 31
+    while low < high:
+        middle = (low + high + 1) // 2
+        if fc_of(code(range_bit, middle, 0)) <= target:
+            low = middle
+        else:
+            high = middle - 1
+    fine_low, fine_high = 0, 15
+    while fine_low < fine_high:
+        middle = (fine_low + fine_high + 1) // 2
+        if fc_of(code(range_bit, low, middle)) <= target:
+            fine_low = middle
+        else:
+            fine_high = middle - 1
+    candidates = [code(range_bit, low, fine_low)]
+    if fine_low < 15:
+        candidates.append(code(range_bit, low, fine_low + 1))
+    elif low < 31:
+        candidates.append(code(range_bit, low + 1, 0))
+    measured = dict(runs)
+    scored = [(abs(measured[key] - target) if key in measured else abs(fc_of(key) - target), key) for key in candidates]
+    best = min(scored)[1]
+    fc = dict(runs)[best]
+    if fc <= 0:
+        raise SystemExit("the search found no code that fires the slice")
+    return best, fc
 
 
 def sources(code, amp_table, trigs, awake=True):
@@ -66,10 +90,11 @@ def sources(code, amp_table, trigs, awake=True):
     return lines
 
 
-def deck(code, amp_table, trigs, stop, saves, step="100p", awake=True):
+def deck(code, amp_table, trigs, stop, saves, step="1n", awake=True):
+    # the print step bounds the largest time step; ngspice refines it around every edge
     lines = ["* sonedge transmitter", *decks.includes(with_sequencer=True),
              *sources(code, amp_table, trigs, awake),
-             ".option method=gear reltol=1e-4 trtol=1",
+             ".option method=gear reltol=1e-4",
              f".tran {step} {stop}",
              ".save " + " ".join(saves),
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -124,8 +149,8 @@ def pulse():
 
 def wake():
     code, _ = find_code()
-    # 100 ns between trigs leaves the banks less recharge time than 4 MHz does, so drift shows sooner
-    spacing = 100e-9
+    # 70 ns between trigs leaves the banks far less recharge time than 4 MHz does, so drift shows sooner
+    spacing = 70e-9
     trigs = [EN_AT + n * spacing for n in range(5)]
     stop = trigs[-1] + 100e-9
     saves = ["v(en)", UNIT_NODES[0], UNIT_NODES[-1], UNIT_SUPPLIES[0], UNIT_SUPPLIES[-1]]

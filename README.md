@@ -17,7 +17,29 @@ This is a first cut: every block exists as transistors and the whole transmitter
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the CI run of 2026-12-22 (`make test` on a clean clone, 8 cores), on the schematic with estimated wire loads; nothing is drawn or extracted yet, and the model is not built. "Samples" are fixed-seed mismatch draws.
+
+| Row | Limit | tt | ss_hot | ff_cold | ss_cold | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| max_gap | at most 40 MHz | 22.0 | 373.1 | 30.5 | 267.4 | sweep | missed: the slow corners top out at 7.13 and 7.23 GHz |
+| coverage_8g (stretch) | at most 40 MHz | 22.7 | 873.1 | 30.5 | 767.4 | sweep | missed |
+| fine_step_mean | 10 to 40 MHz | 34.0 (mean of 32 samples) | | | | fine | met |
+| fine_step_positive | above 0 MHz | 19.4 (smallest of 32 samples) | | | | fine | met |
+| pulse_energy | at least 1.0 pJ | 0.0000 | 0.0000 | 0.0000 | no figure | pulse | missed: the PA drivers lose the impulses |
+| mask | at least 0.5 pJ | | | | | model | not built |
+| energy_per_pulse | at most 100 pJ | 35.1 | | | | pulse | met |
+| sleep_power | at most 1 µW | 0.092 | | | | sleep | met |
+| wake_time | at most 100 ns | 50.5 | 50.6 | 50.3 | no figure | wake | missed at ss_cold: operating point fails |
+| wake_fc_drift | at most 20 MHz | 7.1 | 6.6 | 5.1 | no figure | wake | missed at ss_cold: operating point fails |
+| gaussian_pulse | at most 10 % | 288 | | | | pulse | missed: no pulse at RFOUT |
+| pulse_corners | at most 1 % | 7.8 (worst of 3 samples) | 18.3 | 6.5 | no figure | pulse | missed: no carrier at RFOUT, so these zero crossings are of the residue |
+| model_agreement | at most 1 % | | | | | model | not built |
+| trim_residual (stretch) | at most 0.5 steps | | | | | model | not built |
+| logic_bench | 0 failures | 0 | | | | logic | met |
+| logic_reset | 0 unknown outputs | 0 | | | | logic | met |
+| flow rows | slack ≥ 0, no violation | | | | | flow | not built |
+
+Other figures of the same run: the chain alone runs at 6.07 GHz at tt (31/(2(t31 − t0))) for the code that gives 7.01 GHz on the three-slice search bench, and 6.63 GHz at ss_hot and 5.67 GHz at ff_cold. VREFL takes in 20.1 µA on average over one 250 ns period at tt, with peaks of 2.7 mA (`pulse` bench, `vrefl_sink_avg_ua` and `vrefl_sink_peak_ma`). The first edge comes 50.5 ns after en at tt.
 
 ## Ports
 

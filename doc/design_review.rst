@@ -93,10 +93,16 @@ Second review
      - high
      - Confirmed on the schematic (see ``doc/failures.md``). The gate now restores the unit edge
        onto the gated VDD supply and makes a fixed-width impulse from it, and a second one-shot at
-       each PA input sets the final width.
-     - ``pulse`` bench (``gaussian_pulse`` at tt, ``pulse_corners`` at every corner).
+       each PA input sets the final width. The impulses now reach the one-shots at every corner,
+       but the PA drivers still lose them, so the case stays open further down the path.
+     - ``pulse`` bench (``gaussian_pulse`` at tt, ``pulse_corners`` at every corner), both listed
+       in ``signoff/pending``.
    * - VREFL must sink about 4 pC per pulse, which a source-only host regulator cannot do.
      - medium
      - The port table in the README says that VREFL must sink current, with the figures of the
        ``pulse`` bench.
      - ``pulse`` bench prints ``vrefl_sink_avg_ua`` and ``vrefl_sink_peak_ma``.
+
+The changes to the impulse path made while building the first cut (a single-input gate on the
+gated VDD supply, routers on that supply, one-shots at the PA inputs and the present PA drivers)
+have not been through such a review yet; this is listed in ``signoff/pending``.

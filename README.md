@@ -1,6 +1,6 @@
 # sonedge
 
-sonedge is an impulse-radio UWB transmitter for 6.5 to 7.5 GHz on IHP SG13G2, built as a hard macro for an energy-harvesting sensor node. A fire edge runs down 32 single-inverter delay units. Each unit has its own supply node (vddd), which is set before every pulse by charge sharing between its capacitor C0 and a 5-bit coarse and a 4-bit fine bank of cap_cmim units precharged to 1.1 V or 0.6 V. The unit delay δ, and with it fc = 1/(2δ), is therefore set by a 10-bit code in steps of about 20 MHz, with no buffer and no idle current. Each unit's edge starts an impulse, the routers and the α and β combiners turn even-unit impulses into PA pull-downs and odd-unit impulses into pull-ups, and a 4-bit inverter PA with an integrated matching network sends a Gaussian-shaped pulse into 50 Ω. A SystemVerilog sequencer on the kit's standard cells runs sleep, wake, charge sharing, firing and recharge.
+sonedge is an impulse-radio UWB transmitter for 6.5 to 7.5 GHz on IHP SG13G2, built as a hard macro for an energy-harvesting sensor node. A fire edge runs down 32 single-inverter delay units. Each unit has its own supply node (vddd), which is set before every pulse by charge sharing between its capacitor C0 and a 5-bit coarse and a 4-bit fine bank of cap_cmim units precharged to 1.1 V or 0.6 V. The unit delay δ, and with it fc = 1/(2δ), is therefore set by a 10-bit code in fine steps of 20 to 35 MHz, with no buffer and no idle current. Each unit's edge starts an impulse, the routers and the α and β combiners turn even-unit impulses into PA pull-downs and odd-unit impulses into pull-ups, and a 4-bit inverter PA with an integrated matching network sends a Gaussian-shaped pulse into 50 Ω. A SystemVerilog sequencer on the kit's standard cells runs sleep, wake, charge sharing, firing and recharge.
 
 ```
  trig,en,clk ─► sequencer ─► line drivers ─► pre_hi/lo[9:0] (true and complement), share, arm, fire, park
@@ -56,6 +56,8 @@ Other figures of the same run: the chain alone runs at 6.07 GHz at tt (31/(2(t31
 | code[9:0] | input | range [9], coarse [8:4] and fine [3:0], static while en is high |
 | amp[127:0] | input | 4 bits per unit (amp[4k+b] is bit b of unit k), static while en is high |
 | ready | output | a trig will be accepted |
+
+In the netlists VDD, VREFH and VREFL are the nets vpwr, refhi and reflo, because ngspice replaced nets named like the benches' parameters vdd, vrefh and vrefl inside nested subcircuits.
 
 ## Commands
 

@@ -3,9 +3,9 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
-from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -21,12 +21,13 @@ SLEEP_CODE = (1 << 9) | (16 << 4)
 
 def find_code(target=TARGET):
     """Short search on a loaded slice: the range, then the coarse code by bisection, then the fine code."""
-    runs = []
+    measured = {}
 
     def fc_of(code):
-        found = decks.parse_sweep(decks.run(decks.slice_deck([code]), f"search{len(runs)}"), [code])
-        runs.append((code, found[code][0]))
-        return found[code][0]
+        if code not in measured:
+            log = decks.run(decks.slice_deck([code]), f"search{len(measured)}")
+            measured[code] = decks.parse_sweep(log, [code])[code][0]
+        return measured[code]
 
     def code(range_bit, coarse, fine):
         return (range_bit << 9) | (coarse << 4) | fine
@@ -52,13 +53,10 @@ def find_code(target=TARGET):
         candidates.append(code(range_bit, low, fine_low + 1))
     elif low < 31:
         candidates.append(code(range_bit, low + 1, 0))
-    measured = dict(runs)
-    scored = [(abs(measured[key] - target) if key in measured else abs(fc_of(key) - target), key) for key in candidates]
-    best = min(scored)[1]
-    fc = dict(runs)[best]
-    if fc <= 0:
+    best = min(candidates, key=lambda key: abs(fc_of(key) - target))
+    if measured[best] <= 0:
         raise SystemExit("the search found no code that fires the slice")
-    return best, fc
+    return best, measured[best]
 
 
 def sources(code, amp_table, trigs, awake=True):

@@ -1,6 +1,6 @@
 # sonedge
 
-sonedge is an impulse-radio UWB transmitter for 6.5 to 7.5 GHz on IHP SG13G2, built as a hard macro for an energy-harvesting sensor node. A fire edge runs down 32 single-inverter delay units. Each unit has its own supply node (vddd), which is set before every pulse by charge sharing between its capacitor C0 and a 5-bit coarse and a 4-bit fine bank of cap_cmim units precharged to 1.1 V or 0.6 V. The unit delay δ, and with it fc = 1/(2δ), is therefore set by a 10-bit code in fine steps of 20 to 35 MHz, with no buffer and no idle current. Each unit's edge starts an impulse, the routers and the α and β combiners turn even-unit impulses into PA pull-downs and odd-unit impulses into pull-ups, and a 4-bit inverter PA with an integrated matching network sends a Gaussian-shaped pulse into 50 Ω. A SystemVerilog sequencer on the kit's standard cells runs sleep, wake, charge sharing, firing and recharge.
+sonedge is an impulse-radio UWB transmitter for 6.5 to 7.5 GHz on IHP SG13G2, built as a hard macro for an energy-harvesting sensor node. A fire edge runs down 32 single-inverter delay units. Each unit has its own supply node (vddd), which is set before every pulse by charge sharing between its capacitor C0 and a 5-bit coarse and a 4-bit fine bank of cap_cmim units precharged to 1.1 V or 0.6 V. The unit delay δ, and with it fc = 1/(2δ), is therefore set by a 10-bit code in fine steps of 20 to 35 MHz, with no buffer and no idle current. Each unit's edge starts an impulse, the routers and the α and β combiners turn even-unit impulses into PA pull-downs and odd-unit impulses into pull-ups, and a 4-bit inverter PA with an integrated matching network is to send a Gaussian-shaped pulse into 50 Ω. A SystemVerilog sequencer on the kit's standard cells runs sleep, wake, charge sharing, firing and recharge.
 
 ```
  trig,en,clk ─► sequencer ─► line drivers ─► pre_hi/lo[9:0] (true and complement), share, arm, fire, park
@@ -13,7 +13,7 @@ sonedge is an impulse-radio UWB transmitter for 6.5 to 7.5 GHz on IHP SG13G2, bu
                  └──► one-shots ──► PA: 4 binary slices, drivers, park ──► MN (cmim in core) ─► coils, pad ─► RFOUT
 ```
 
-This is a first cut: every block exists as transistors and the whole transmitter runs in ngspice with the sequencer as standard cells, but several rows of the specification are not met yet. They stand in `signoff/pending` with their reasons.
+This is a first cut. Every block exists as transistors and the whole transmitter runs in ngspice with the sequencer as standard cells, but no pulse reaches RFOUT yet, because the PA drivers lose the impulses (see the design failures in doc/), and several other rows of the specification are not met. They stand in `signoff/pending` with their reasons.
 
 ## Results
 

@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what failed, why, and what was changed. Figures come from schematic runs of a six-unit segment (unit, gate, router, combiner and one-shot) at the corner's supply for 7 GHz, unless a note says otherwise.
+Each note gives what failed, why, and what was changed. Unless a note names a bench, figures come from one-off schematic runs of a six-unit segment (unit, gate, router, combiner and one-shot) at the corner's supply for 7 GHz, made while designing and not kept as benches.
 
 ## Impulse gate on the unit supply
 

@@ -1,12 +1,19 @@
 * sonedge matching network, small-signal response from a 30 ohm port at the drain
+.include ../circuits/se_drive_y_alpha.spice
+.include ../circuits/se_drive_y_beta.spice
+.include ../circuits/se_drive_x_alpha.spice
+.include ../circuits/se_drive_x_beta.spice
+.include ../circuits/se_pa_n.spice
+.include ../circuits/se_pa_p.spice
+.include ../circuits/levels/se_pa.spice
 .include ../circuits/levels/se_rf.spice
 vdd vdd 0 {vdd}
 vs src 0 dc {vdd/2} ac 1
 rs src drain 30
 rl rfout 0 50
 
-* PA released and idle, so its drain capacitance loads the network as in firing
-xpa 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 drain vdd 0 se_pa
+* PA released and idle as between windows (every input high), so its drain capacitance loads the network as in firing
+xpa vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 drain vdd 0 se_pa
 xrf drain rfout 0 se_rf
 
 .control

@@ -9,8 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sonedge import decks, measure  # noqa: E402
 
 LOW, HIGH, HIGH_8G = 6.5e9, 7.5e9, 8.0e9
-# coarse codes whose fine ends reach this window get every fine code
-WINDOW = (6.3e9, 8.2e9)
+# coarse codes whose fine span touches this window get every fine code
+WINDOW = (6.4e9, 8.1e9)
+# the fine span of a coarse code reaches about three coarse steps up
+SPAN = 3
 
 
 def code(range_bit, coarse, fine):
@@ -22,14 +24,17 @@ def sweep(codes, name):
 
 
 def main():
-    ends = [code(r, c, f) for r in (0, 1) for c in range(32) for f in (0, 15)]
+    # Every coarse code at fine 0 locates the band; the fine pass then runs every fine code of the
+    # coarse codes whose fine span can reach it.
+    ends = [code(r, c, 0) for r in (0, 1) for c in range(32)] + [code(r, 31, 15) for r in (0, 1)]
     found = sweep(ends, "sweep_ends")
     inner = []
     for r in (0, 1):
         for c in range(32):
-            low, high = found[code(r, c, 0)][0], found[code(r, c, 15)][0]
+            low = found[code(r, c, 0)][0]
+            high = found[code(r, c + SPAN, 0)][0] if c + SPAN < 32 else found[code(r, 31, 15)][0]
             if high >= WINDOW[0] and low <= WINDOW[1]:
-                inner += [code(r, c, f) for f in range(1, 15)]
+                inner += [code(r, c, f) for f in range(1, 16) if code(r, c, f) not in found]
     if inner:
         found |= sweep(inner, "sweep_fine")
     reached = [fc for fc, _ in found.values() if fc > 0]
@@ -50,7 +55,7 @@ def main():
         if fc > 0:
             print(f"delta_{name}_ps = {1e12 / (2 * fc):.2f}")
         else:
-            print(f"# the edge did not reach the third unit at code {key}; delta_{name}_ps is beyond the window")
+            print(f"# the edge did not reach the fifth unit at code {key}; delta_{name}_ps is beyond the window")
 
 
 if __name__ == "__main__":

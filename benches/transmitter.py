@@ -92,7 +92,7 @@ def deck(code, amp_table, trigs, stop, saves, step="1n", awake=True):
     # the print step bounds the largest time step; ngspice refines it around every edge
     lines = ["* sonedge transmitter", *decks.includes(with_sequencer=True),
              *sources(code, amp_table, trigs, awake),
-             ".option method=gear reltol=1e-4",
+             "* 2.5 times faster than at 1e-4 (the first 60 ns of a pulse at tt, 171 s against 422 s)\n.option method=gear reltol=1e-3",
              f".tran {step} {stop}",
              ".save " + " ".join(saves),
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -118,27 +118,52 @@ def pulse():
     code, fc_slice = find_code()
     trig = EN_AT
     stop = EN_AT + PERIOD
-    saves = ["v(RFOUT)", "v(en)", *SUPPLIES, UNIT_NODES[0], UNIT_NODES[-1], UNIT_SUPPLIES[0], UNIT_SUPPLIES[-1]]
+    saves = ["v(RFOUT)", "v(xtop.drain)", "v(en)", *SUPPLIES, *UNIT_NODES, *UNIT_SUPPLIES]
     decks.run(deck(code, decks.GAUSSIAN, [trig], stop, saves), "pulse")
     waves = read_wrdata(decks.environment()["SIGNOFF_DIR"] / "waves.txt")
     rf = waves["v(RFOUT)"]
-    fit = measure.gaussian_fit(waves.t, rf)
-    fc_rf = measure.rf_fc(waves.t, rf)
-    t0 = measure.crossings(waves.t, waves[UNIT_NODES[0]], 0.5 * waves[UNIT_SUPPLIES[0]], "fall")
-    t31 = measure.crossings(waves.t, waves[UNIT_NODES[-1]], 0.5 * waves[UNIT_SUPPLIES[-1]], "rise")
-    if len(t0) == 0 or len(t31) == 0:
-        raise SystemExit("the fire edge did not reach unit 31")
-    fc_chain = 31 / (2 * (t31[0] - t0[0]))
+    edges = [waves[node] for node in UNIT_NODES]
+    levels = [0.5 * waves[node] for node in UNIT_SUPPLIES]
+    try:
+        delays = measure.unit_delays(waves.t, edges, levels, start=EN_AT)
+    except ValueError as error:
+        raise SystemExit(f"the fire edge did not run down the chain: {error}")
+    t0 = measure.crossings(waves.t, edges[0], levels[0], "fall")[0]
+    fc_chain = 31 / (2 * delays.sum())
     print(f"code = {code}")
     print(f"slice_fc_ghz = {fc_slice / 1e9:.4f}")
     print(f"chain_fc_ghz = {fc_chain / 1e9:.4f}")
-    print(f"rf_fc_ghz = {fc_rf / 1e9:.4f}")
-    print(f"fc_error_pct = {100 * abs(fc_rf - TARGET) / TARGET:.3f}")
+    print(f"chain_slice_error_pct = {100 * (fc_chain - fc_slice) / fc_slice:.3f}")
+    print(f"delay_even_ps = {delays[0::2].mean() * 1e12:.2f}")
+    print(f"delay_odd_ps = {delays[1::2].mean() * 1e12:.2f}")
     print(f"energy_pj = {measure.energy_into(waves.t, rf, 50.0) * 1e12:.4f}")
     print(f"drawn_pj = {drawn(waves, EN_AT, stop) * 1e12:.3f}")
-    print(f"envelope_error_pct = {fit.error_pct:.3f}")
-    print(f"envelope_fwhm_ns = {fit.fwhm * 1e9:.4f}")
-    print(f"first_edge_ns = {(t0[0] - EN_AT) * 1e9:.3f}")
+    print(f"first_edge_ns = {(t0 - EN_AT) * 1e9:.3f}")
+
+    # A pulse too weak or misshapen for these figures leaves them out, and its rows fail as missing.
+    try:
+        fit = measure.gaussian_fit(waves.t, rf)
+        fc_rf = measure.rf_fc(waves.t, rf)
+    except ValueError as error:
+        print(f"# no envelope or carrier at RFOUT: {error}")
+    else:
+        print(f"rf_fc_ghz = {fc_rf / 1e9:.4f}")
+        print(f"fc_error_pct = {100 * abs(fc_rf - TARGET) / TARGET:.3f}")
+        print(f"envelope_error_pct = {fit.error_pct:.3f}")
+        print(f"envelope_fwhm_ns = {fit.fwhm * 1e9:.4f}")
+
+    # drain half cycles, between crossings of the drain's mean level while the chain runs
+    try:
+        widths = measure.half_cycle_widths(waves.t, waves["v(xtop.drain)"], t0, t0 + 40 * delays.mean())
+    except ValueError as error:
+        print(f"# no drain half cycles: {error}")
+    else:
+        for index, width in enumerate(widths):
+            print(f"drain_half_{index}_ps = {width * 1e12:.1f}")
+        print(f"drain_halves = {widths.size}")
+        print(f"drain_half_min_ps = {widths.min() * 1e12:.1f}")
+        print(f"drain_half_max_ps = {widths.max() * 1e12:.1f}")
+
     # current pushed into the 0.6 V reference (positive: the host must sink it)
     sink = measure.window(waves.t, waves["i(vrefl)"], EN_AT, stop)
     print(f"vrefl_sink_avg_ua = {np.trapezoid(sink[1], sink[0]) / (stop - EN_AT) * 1e6:.3f}")

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below is a case that fails in the plan as first written, with the fix that the plan or
-the design took and the bench or test that covers it. Later findings on the design itself follow
-the first table.
+the design took and the bench or test that covers it. A finding whose bench or test is not built
+yet says so and stands in ``signoff/pending``.
 
 Plan review
 -----------
@@ -20,16 +20,20 @@ Plan review
    * - A two-inverter delay unit is about 80 to 90 ps at ss_hot with vddd at 1.1 V, slower than the
        66.7 ps that 7.5 GHz needs.
      - high
-     - One inverter per unit (``se_unit``), sized for δ ≤ 62 ps at ss_hot and 1.1 V.
-     - ``sweep`` bench at every corner (``delta_top_ps``, ``fc_max_ghz``), tabulated in
-       ``doc/delay_range.md``.
+     - One inverter per unit (``se_unit``), whose output drives only the next unit and the
+       router's small tap inverter.
+     - ``sweep`` bench of ``signoff/sonedge_slice.toml`` at every corner (``delta_top_ps``,
+       ``fc_max_ghz``), tabulated in ``doc/delay_range.md``.
    * - Router load on vddd changes with the amplitude bits, so PA edges move with amplitude while
        the unit edges do not.
      - high
-     - All four router channels fire on every pulse. The routers and impulse gates now run on a
-       gated copy of VDD (``se_vpl``), so vddd carries only the unit itself.
-     - ``pulse`` bench prints ``chain_fc_ghz`` and ``rf_fc_ghz``. The comparison of the Gaussian,
-       all-1 and all-15 tables is not built yet and is listed in ``signoff/pending``.
+     - Routers carry no gating at all. Every router output drives exactly five leg gates (dummy
+       legs fill the ends of the chain), and the amplitude device sits at the top of each leg, so
+       neither the code nor the amplitude changes a router's load.
+     - ``combiner`` bench (change of the start step's delay between amp 0 and 15 in the
+       neighbouring unit). The ``pulse`` bench prints the chain fc beside the RFOUT fc. The
+       comparison of the Gaussian, all-1 and all-15 tables in the ``pulse`` bench is not built
+       yet (``signoff/pending``).
    * - A 60 fF C0 sags 0.4 V under the unit and router charge; a large C0 at vrefh loses the low end
        of the window.
      - high
@@ -56,10 +60,11 @@ Plan review
    * - A self-timed combiner cannot track δ: it fires twice at ff_cold or overlaps the PA devices at
        ss_hot.
      - high
-     - The combiner output follows its input. The PA is driven by a one-shot (``se_oneshot``) that
-       fires once on each rising combiner edge, whatever the impulse width.
-     - ``pulse`` bench at every corner. Counting one-shot impulses per combiner impulse is not built
-       yet (``signoff/pending``).
+     - The combiner output follows its legs, and its restore device is weaker than one leg, so it
+       lifts the node only after the legs let go. The PA drivers set the break-before-make gap.
+     - ``combiner`` bench (window width at the output, tt, ss_hot and ff_cold); ``driver`` and
+       ``pa`` benches print the overlap of the pull-down and pull-up stacks. Counting windows per
+       combiner output in the whole transmitter is not built yet (``signoff/pending``).
    * - The sequencer draws about 19 pJ per pulse with a free-running FSM clock.
      - medium
      - The FSM clock is gated outside SHARE to RECHARGE.
@@ -67,8 +72,8 @@ Plan review
        not printed yet (``signoff/pending``).
    * - CI takes 1.5 to 2 times the planned CPU time.
      - medium
-     - Block benches use short phases and save only measured nodes; the sweep runs every fine code
-       only near the band.
+     - Block benches use short phases and save only measured nodes; the sweep fills fine codes
+       only in the coarse steps that touch the band.
      - ``doc/cpu_time.md``.
 
 Second review
@@ -85,24 +90,78 @@ Second review
    * - Parking the PA drain at the end of a pulse is a fast step that radiates lines at 1.5 and
        3.5 GHz above the mask, which a pulse-only spectrum never shows.
      - high
-     - The park device discharges the drain slowly (``se_pa_park``). The model's spectrum over a
-       whole period is not built yet.
-     - ``pa`` block bench prints the park slopes; the ``mask`` row is in ``signoff/pending``.
+     - The park device is weak (``se_pa_park``, 0.15/1 µm), so the drain settles slowly. The
+       model's spectrum over a whole period is not built yet.
+     - ``mask`` row, in ``signoff/pending`` until the model exists.
    * - A static impulse gate on vddd is about as slow as the unit delay, so a δ-wide impulse never
        reaches full swing at the router.
      - high
-     - Confirmed on the schematic (see ``doc/failures.md``). The gate now restores the unit edge
-       onto the gated VDD supply and makes a fixed-width impulse from it, and a second one-shot at
-       each PA input sets the final width. The impulses now reach the one-shots at every corner,
-       but the PA drivers still lose them, so the case stays open further down the path.
-     - ``pulse`` bench (``gaussian_pulse`` at tt, ``pulse_corners`` at every corner), both listed
-       in ``signoff/pending``.
+     - Confirmed on the schematic (see ``doc/failures.md``). The impulse gates are gone: routers
+       give steps, and the δ-wide half cycle exists only inside the PA stacks.
+     - ``router`` and ``combiner`` benches; ``pulse`` bench (``gaussian_pulse`` at tt).
    * - VREFL must sink about 4 pC per pulse, which a source-only host regulator cannot do.
      - medium
      - The port table in the README says that VREFL must sink current, with the figures of the
        ``pulse`` bench.
      - ``pulse`` bench prints ``vrefl_sink_avg_ua`` and ``vrefl_sink_peak_ma``.
 
-The changes to the impulse path made while building the first cut (a single-input gate on the
-gated VDD supply, routers on that supply, one-shots at the PA inputs and the present PA drivers)
-have not been through such a review yet; this is listed in ``signoff/pending``.
+Review of the impulse path
+--------------------------
+
+The first cut showed that δ-wide impulses die in this kit, and the plan was changed to steps and
+windows three unit delays wide. That change was reviewed by one reviewer who had only the
+specification and the plan, and two more faults were found by rerunning the first cut's benches.
+The netlists follow the changed plan. Where a target is not met yet, the figure is in the
+README's results and the row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - With a plain two-inverter router, an even unit's rising step comes one stage after its
+       edge and an odd unit's two stages after, so α half cycles grow to about 145 ps and β half
+       cycles vanish.
+     - high
+     - ``se_router`` gives both polarities from its second stage, an inverter beside a pass gate,
+       and every start and stop comes from that stage.
+     - ``router`` bench (even and odd start and stop steps after t_k, three vddd values, tt,
+       ss_hot and ff_cold); ``pulse`` bench prints every drain half cycle.
+   * - α stacks need Y true and β stacks need Y inverted; one extra inverter on one side makes
+       half cycles of about 105 and 17 ps.
+     - high
+     - ``se_pts`` gives its window true (pass gate) and complement (inverter) at the same depth;
+       α paths take the true output and β paths the complement, and the unused output carries a
+       dummy driver input (``se_drive_load``).
+     - ``combiner`` bench (out and out_n skew); ``driver`` bench (α and β latency).
+   * - Unit 31's pull-up is closed by X_2, whose next leg would be an end unit with no legs, so
+       the last half cycle lasts 3δ; routers 0 to 2 and 32 to 34 carry fewer leg gates.
+     - high
+     - Four end units (32 to 35) as full slices; unit 32 has an X_2 leg; the sixth leg slot of
+       phases 2 to 5 and dummy legs on routers 0 to 2 give every router five leg gates.
+     - ``pulse`` bench prints every drain half cycle and the last one.
+   * - X legs had two devices and Y legs three, and a zero amp bit at the foot halved the start
+       device's gate load.
+     - medium
+     - Every leg is the same three devices (``se_leg``), amp device at the top, tied on in X legs.
+     - ``combiner`` bench at tt, ss_hot and ff_cold, amp 0 and 15 in adjacent units.
+   * - With six phases of stacks on the drain, energy falls about as the square of drive current,
+       so 1.6 pJ at typical gives under 1 pJ at ss_hot.
+     - medium
+     - Stacks sized against the drain budget of C1; the ``pa`` bench runs at ss_hot.
+     - ``pa`` bench at tt, ss_hot and ff_cold; ``pulse_energy`` in ``signoff/pending`` with its
+       figure until met.
+   * - The three-slice bench drove its measured units almost from an ideal edge and read δ 15 %
+       short (7.01 GHz against 6.07 GHz in the chain at the same vddd).
+     - high
+     - ``sonedge.decks.slice_deck`` drives the measured pair through three lead-in slices at the
+       same code and loads it with a sixth slice and a dummy unit.
+     - ``pulse`` bench prints ``chain_slice_error_pct``; ``sweep`` and ``fine`` use the same deck.
+   * - A code search on a separate deck has its own mismatch draws, so pulse_corners can never
+       hold with samples.
+     - high
+     - Not fixed yet: the search still runs on a separate slice deck.
+     - ``pulse_corners`` in ``signoff/pending``.

@@ -6,11 +6,13 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["se_slice_even", "se_slice_odd", "se_chain", "se_pa", "se_rf", "se_core", "se_top"]
+LEVELS = ["se_slice", "se_chain", "se_pa", "se_rf", "se_core", "se_top"]
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SEQUENCER = ROOT / "build" / "logic" / "se_sequencer.spice"
 UNITS = 32
 BITS = 4
+# three lead-in slices, the measured pair, one load slice
+SLICE_BENCH_UNITS = 6
 FAILED = re.compile(r"^\s*(Error|ERROR|Fatal)\b(?!: measure)|simulation\(s\) aborted|Timestep too small|Unable to open|"
                     r"Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
 
@@ -39,7 +41,9 @@ def corner_parameter(name):
 def includes(with_sequencer=False):
     env = environment()
     lines = [f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"']
-    lines += [f'.include "{ROOT / "circuits" / "levels" / (name + ".spice")}"' for name in LEVELS]
+    # a level that signoff already hands over (a drawn slice, extracted) is not included again
+    given = set(re.findall(r"^\s*\.subckt\s+(\S+)", env["SIGNOFF_NETLIST"].read_text(), re.M | re.I))
+    lines += [f'.include "{ROOT / "circuits" / "levels" / (name + ".spice")}"' for name in LEVELS if name not in given]
     if with_sequencer:
         if not SEQUENCER.exists():
             raise SystemExit(f"{SEQUENCER} is missing; run make logic first")
@@ -70,10 +74,12 @@ def amp_bits(table):
 
 
 def slice_deck(codes, share_ns=4.0):
-    """Three slices and the end unit, loaded as in the chain, swept over codes with alterparam.
+    """Six slices at one code, swept over codes with alterparam: three lead-in slices settle the
+    edge, slices 3 and 4 are measured, slice 5 and a dummy unit load them as the chain would.
 
     The precharge and share lines come from the bench as a line driver would drive them, so each
-    code precharges its banks, shares, and fires one edge; fc is 1/(t(e2) - t(e0)).
+    code precharges its banks, shares, and fires one edge; fc is 1/(t(e4) - t(e2)), one rising
+    and one falling unit delay.
     """
     lines = ["* sonedge slice code sweep", *includes(),
              ".param " + " ".join(f"b{bit}=0" for bit in range(10)),
@@ -90,38 +96,37 @@ def slice_deck(codes, share_ns=4.0):
         lines.append(f"vpln{bit} pre_lo_n{bit} 0 pwl(0 {{b{bit}*vdd}} 0.5n {{b{bit}*vdd}} {{0.5n+{edge}}} {{vdd}})")
     lines += [f"vsh share 0 pwl(0 0 1n 0 {{1n+{edge}}} {{vdd}})",
               f"vshn share_n 0 pwl(0 {{vdd}} 1n {{vdd}} {{1n+{edge}}} 0)",
-              "varm arm 0 {vdd}",
               "vfire fire_src 0 pwl(0 0 {tfire} 0 {tfire+50p} {vdd})",
               "rfire fire_src fire 200",
               "cfire fire 0 5f"]
     pre = " ".join(f"pre_hi{b} pre_hi_n{b} pre_lo{b} pre_lo_n{b}" for b in range(10))
     previous = "fire"
-    for unit in range(3):
-        parity = "odd" if unit % 2 else "even"
-        lines.append(f"xs{unit} {previous} e{unit} vddd{unit} c{unit}0 c{unit}1 c{unit}2 c{unit}3 arm share share_n {pre} refhi reflo vpwr 0 se_slice_{parity}")
+    for unit in range(SLICE_BENCH_UNITS):
+        lines.append(f"xs{unit} {previous} e{unit} vddd{unit} same{unit} opp{unit} share share_n {pre} refhi reflo vpwr 0 se_slice")
         previous = f"e{unit}"
-    lines += ["xend e2 eend vddd2 0 se_unit", "cend eend 0 2f"]
-    # each router channel sees one combiner leg
-    for unit in range(3):
-        for bit in range(BITS):
-            lines.append(f"xleg{unit}_{bit} n{unit}_{bit} c{unit}{bit} f{unit}_{bit} 0 sg13_lv_nmos w=1.2u l=0.13u")
-            lines.append(f"rleg{unit}_{bit} n{unit}_{bit} vpwr 10k")
-            lines.append(f"xlegf{unit}_{bit} f{unit}_{bit} vpwr 0 0 sg13_lv_nmos w=1.2u l=0.13u")
+        # each router output drives five leg gates and its wire, as in the core
+        start, stop = (f"same{unit}", f"opp{unit}") if unit % 2 else (f"opp{unit}", f"same{unit}")
+        for index in range(5):
+            lines.append(f"xlegs{unit}_{index} vpwr 0 {start} 0 0 se_leg")
+            lines.append(f"xlegp{unit}_{index} vpwr 0 0 {stop} 0 se_leg")
+        lines += [f"cw_same{unit} same{unit} 0 3f", f"cw_opp{unit} opp{unit} 0 3f"]
+    last = SLICE_BENCH_UNITS - 1
+    lines += [f"xload e{last} eload vddd{last} 0 se_unit", "cload eload 0 1f"]
     # the 20 ps print step lets the share phase take long steps; trtol=1 keeps the edges accurate
     lines += [".option method=gear reltol=1e-4 trtol=1",
-              ".tran 20p {tfire+1.5n}",
-              ".save v(e0) v(e2) v(vddd0) v(vddd1)",
+              ".tran 20p {tfire+2n}",
+              ".save v(e2) v(e4) v(vddd3)",
               ".control"]
     for code in codes:
         # alterparam takes one parameter a line
         lines += [f"alterparam b{bit}={value}" for bit, value in enumerate(code_bits(code))]
         lines += ["reset", "run",
-                  "let t0 = 0", "let t2 = 0", "let fc = 0",
-                  f"meas tran vsh find v(vddd1) at={share_ns + 0.9}n",
+                  "let t2 = 0", "let t4 = 0", "let fc = 0",
+                  f"meas tran vsh find v(vddd3) at={share_ns + 0.9}n",
                   "let half = vsh/2",
-                  "meas tran t0 when v(e0)=$&half cross=1",
                   "meas tran t2 when v(e2)=$&half cross=1",
-                  "if t2 > t0", "let fc = 1/(t2 - t0)", "end",
+                  "meas tran t4 when v(e4)=$&half cross=1",
+                  "if t4 > t2", "let fc = 1/(t4 - t2)", "end",
                   f'echo "SWEEP {code} $&fc $&vsh"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

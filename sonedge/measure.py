@@ -176,6 +176,17 @@ def rf_fc(t, v, fraction=0.5):
     return 1.0 / (2.0 * half_periods.mean())
 
 
+def half_cycle_widths(t, v, start, stop):
+    """Widths of the half cycles of v between start and stop, each from one crossing
+    of v's mean level over that window to the next."""
+    window_t, window_v = window(t, v, start, stop)
+    middle = _trapezoid(window_t, window_v) / (window_t[-1] - window_t[0])
+    times = crossings(window_t, window_v, middle)
+    if times.size < 2:
+        raise ValueError(f"{times.size} crossings of the mean level, a half cycle needs 2")
+    return np.diff(times)
+
+
 # Gaussian envelope
 
 @dataclass(frozen=True)

@@ -387,3 +387,40 @@ def test_steps_reject_bad_input():
         measure.steps([7000.0])
     with pytest.raises(ValueError, match="NaN"):
         measure.step_stats([7000.0, math.inf])
+
+
+# Drain half cycles
+
+def square_wave(highs, lows, step=1e-12):
+    """Alternating levels 1 and 0 held for the given times, high first."""
+    levels = []
+    for high, low in zip(highs, lows):
+        levels += [1.0] * round(high / step) + [0.0] * round(low / step)
+    v = np.array(levels)
+    return np.arange(v.size) * step, v
+
+
+def test_half_cycle_widths_of_an_uneven_square_wave():
+    t, v = square_wave([60e-12, 60e-12, 60e-12], [80e-12, 80e-12, 80e-12])
+    widths = measure.half_cycle_widths(t, v, 0.0, t[-1])
+    assert widths[0] == pytest.approx(80e-12, abs=2e-12)
+    assert widths[1] == pytest.approx(60e-12, abs=2e-12)
+    assert widths.size == 4
+
+
+def test_half_cycle_widths_keep_their_order():
+    t, v = square_wave([50e-12, 100e-12], [100e-12, 50e-12])
+    widths = measure.half_cycle_widths(t, v, 0.0, t[-1])
+    assert list(np.round(widths * 1e12)) == [100, 100]
+    t, v = square_wave([50e-12, 50e-12, 50e-12], [100e-12, 30e-12, 100e-12])
+    widths = measure.half_cycle_widths(t, v, 0.0, t[-1])
+    assert widths[0] == pytest.approx(100e-12, abs=2e-12)
+    assert widths[2] == pytest.approx(30e-12, abs=2e-12)
+
+
+def test_half_cycle_widths_need_two_crossings():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(ValueError):
+        measure.half_cycle_widths(t, t, 0.0, 1e-9)
+    with pytest.raises(ValueError):
+        measure.half_cycle_widths(t, np.full_like(t, np.nan), 0.0, 1e-9)

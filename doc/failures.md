@@ -1,22 +1,38 @@
 # Design failures
 
-Each note gives what failed, why, and what was changed. Unless a note names a bench, figures come from one-off schematic runs of a six-unit segment (unit, gate, router, combiner and one-shot) at the corner's supply for 7 GHz, made while designing and not kept as benches.
+Each note gives what failed, why, and what was changed. Every figure is from the schematic. Where a note names no bench, it comes from a one-off run made while designing and not kept.
 
-## Impulse gate on the unit supply
+## δ-wide impulses do not survive in this kit
 
-The first gates formed P_k from E_k and E_(k+1) on vddd, first as a NOR (even units) and a NAND with an inverter (odd units), then with sharpening inverters in front. At tt with vddd near 0.95 V the gate output peaked at 0.1 to 0.8 V and the router channel never switched. The unit edges take about as long as δ, and every gate on vddd is about as slow as the unit, so the window in which both inputs are past threshold is much shorter than δ. Loading the unit with a capacitor to slow it against the gates made the pulses work but cut the top of the range to about 6 GHz at tt.
+The first cut formed an impulse one unit delay wide at every unit (an impulse gate on a gated copy of VDD, a router, a combiner, a one-shot) and tried to carry it through the PA drivers. In this kit a unit delay is about one fan-out-of-4 delay (58 ps at tt, 75 to 85 ps at ss_hot), so every stage is about as slow as the impulse it passes. The impulses widened in the routers and combiners (100 ps at the gate, 150 ps at the combiner output at tt), the one-shots cut them back to 40 to 77 ps, and three PA driver designs then lost them before the output devices: widening tapers with a two-tap final gate (0.027 pJ at tt and nothing at ss_hot, `benches/pa.sp` of the first cut), a set-reset latch per bit (it never flipped at tt), and a short NOR merge with small output cells (0.0000 pJ at RFOUT in the first cut's `pulse` run at tt). The even and odd gates also needed different numbers of stages, so their paths drifted 40 ps apart at ss_hot.
 
-The gate now takes only its own unit's edge. Its input inverter stays on vddd, so it switches at half the unit swing, and the following stages run on a copy of VDD that a header (`se_vpl`) switches on only while the banks share. The gate makes a fixed-width impulse from the restored edge (three inverters of delay), and the router runs on the same supply. This also answers the second review's gate case.
+The impulse path now carries only steps and windows three unit delays wide. Each router gives a start and a stop step on its own unit's supply, each window leg conducts from its unit's start step to the stop step three units later, and the δ-wide half cycle exists only inside the PA output stacks, as the overlap of a Y window with the inverted X window of the next phase. The impulse gates, gated supply headers, one-shots, merges and PA cells of the first cut have left the netlists.
 
-## Impulses widen on their way to the PA
+## Slice bench driven from an ideal edge
 
-With the new gate, the impulse grew from about 100 ps at the gate to about 150 ps at the combiner output at tt (220 ps at ss_hot), because each stage restores its node more slowly than it pulls it. Impulses of neighbouring units then overlapped by about 50 ps, which would have made the PA pull-up and pull-down conduct together. Narrowing the gate impulse below about 80 ps made it vanish in the router instead.
+The first slice bench drove its measured units almost straight from the bench's 50 ps fire edge, so their input edges were much sharper than inside the chain and δ read 15 % short: at tt and code 771 the three-slice bench gave 7.01 GHz where the chain ran 6.07 GHz at the same vddd. The slice deck now runs three lead-in slices at the same code, measures the pair after them (one falling and one rising unit delay) and loads them with a sixth slice and a dummy unit. In two one-off `pulse` runs at tt on the schematic, the chain's fc came within 0.34 % and 0.41 % of the slice deck's for the searched code (722).
 
-A one-shot (`se_oneshot`) now sits between each combiner and the PA. It fires on the rising edge of the combiner impulse, whatever its width, and gives an impulse of about 53 ps at tt, 77 ps at ss_hot and 40 to 46 ps at ff_cold. The upstream impulses may stay wide as long as the same combiner's next impulse, four units later, does not merge with them. At ss_hot the one-shot impulse is still longer than δ at 7.5 GHz (67 ps), so this corner keeps an overlap; it is listed in `signoff/pending`.
+## Router pass gate loads its own output
 
-## Even and odd paths do not track over corners
+The plan's router gives both polarities from its second stage, with an inverter beside a pass gate. With only two stages, the near-minimum tap drove five leg gates through the pass gate, and the pass-gate output had edges of about 300 ps and stop-step skews up to 400 ps. A cross-coupled pair on the two outputs fought each flip and made the skew worse (50 to 180 ps), so it was removed. The router now has four stages on vddd: the tap, a buffer, the inverter and the pass gate side by side, each loaded only by one output inverter, and two identical output inverters into the legs. The two polarities still do not track each other: the pass gate loses strength faster than the inverter as vddd falls, and it passes rising and falling edges differently. With the pass gate sized for equal start steps at tt and 0.94 V, the `router` bench at tt gives start-step skews (even minus odd) of +39 ps at 0.85 V and +4 ps at 1.1 V for a 0.8/0.4 µm pass gate, and -11 and -19 ps for 1.4/0.7 µm, with stop-step skews up to 60 ps. This is open, and listed.
 
-The even gate needs one more restoring inverter than the odd gate, because an even unit's edge falls. With the odd gate's restoring stage lengthened to 0.16 µm the two paths match within 6 ps at tt, but the odd path is 40 ps slower at ss_hot and 7 ps faster at ff_cold. The half periods at RFOUT then alternate, which raises the 2fc line and moves the zero crossings at the slow corner. This is open, and listed.
+## Combiner restore is ratioed against legs on vddd
+
+The combiner node is pulled down by legs whose gates swing only vddd and is restored by a PMOS on VDD. A restore weak enough for a leg to win at ff_cold is about 2.6 times weaker at ss_hot and cannot lift the node within the three-unit gap, and one strong enough at ss_hot ends the ff_cold windows at 0.41 of 3δ (first `combiner` bench, tt, ss_hot and ff_cold).
+
+We then tried a restore that nothing fights: each phase's node was lifted only while the X window three phases on was out and the one five phases on was not, so the legs of the phase were already off. It failed at the first windows of the pulse, where the windows of neighbouring phases came out in pairs instead of one unit delay apart, the restore pulses came out shorter than the gates could follow, and nodes that were never restored held their windows open for the rest of the pulse. A four-phase version gave a restore pulse one unit delay wide, which died in the restore gate.
+
+The combiner now has a plain always-on PMOS restore (0.4 µm) against legs of 0.8/3/3 µm. In the `combiner` bench at tt it gives windows, but the node only reaches about 0.5 V during some of them, so the windows are partial. The open problem is that the node must fall far below the detect threshold within a fraction of δ and rise again within 3δ, with 15 fF or more on it and leg currents of about 100 µA. This is listed, and it is the reason no pulse reaches RFOUT yet.
+
+## PA drivers hand over late
+
+The first drivers had four stages on every path. The path that closes the pull-ups (X of an even phase into 15 PMOS closing gates, about 200 µm of gate) was the slowest, about 200 ps at tt, so each pull-up was still on when the next pull-down opened: the stacks overlapped by 39 to 72 ps and the `pa` bench delivered 0.55 pJ at tt and 0.18 pJ at ss_hot. Skewed X chains removed the overlap but stretched the closing gates' off time to 307 ps at tt, so the closing devices reopened too late and the energy fell to 0.011 pJ. Holding a four-stage Y path back with a tiny second stage cut its window to 69 to 150 ps at ss_hot.
+
+Every path now starts at the combiner's complement output and uses balanced tapers, with the stage count chosen for its load: three stages for the PMOS closing gates, four for the NMOS closing gates, five for the NMOS Y gates and six for the PMOS Y gates. The `driver` bench at tt gives gaps of 1.1 ps after a pull-up and 23.6 ps after a pull-down, with no overlap in the `pa` bench, which delivers 0.36 pJ at tt (schematic). The gap after a pull-up is only 0.6 ps at ff_cold in the one-off path bench, and the closing path into the PMOS gates keeps only 144 ps of a 200 ps window at ss_hot.
+
+## Drain climbs to the supply during the burst
+
+The drain has no DC path except the PA. With PMOS stacks of 13.5 µm against NMOS stacks of 5.5 µm, the pull-ups won and the drain's mean rose from 0 V to about 1.0 V during the burst, so the later half cycles swung only a few hundred millivolts (`pa` bench at tt, drain mean 0.74 V over the middle of the burst). With 10 µm PMOS stacks the mean came to 0.58 V with the first hand-over timing and 0.32 V with the present one. C1's MIM was resized for the smaller drain capacitance.
 
 ## Sweep too slow with a 2 ps step
 
@@ -29,11 +45,3 @@ A sweep that set all ten code bits in one `alterparam` line changed only the fir
 ## Nets named like the benches' parameters
 
 Inside the chain, every bank switch and C0 switch saw a floating node in place of the 1.1 V reference and VDD, so vddd settled near 0.37 V and the sleep bench read a power that was far too low. The benches define the parameters vdd, vrefh and vrefl, and ngspice replaced a node of the same name with a new node `{vrefh}` once the subcircuit sat two levels down (the three-slice sweep, one level down, was not affected). The supply and reference nets of every subcircuit are now named vpwr, refhi and reflo.
-
-## PA drivers lose the impulse
-
-The first PA drivers were tapered chains from each input to weight-scaled output devices (1, 2, 4 and 8 slices). To keep a δ-wide impulse alive, every stage was skewed to widen it, and each slice's final gate cut it back by combining two taps two stages apart. In `benches/pa.sp` at tt only 0.027 pJ reached 50 Ω and a pull-down overlapped a pull-up for 16.5 ps; at ss_hot no impulse reached the output devices, and at ff_cold 1.94 pJ arrived but the overlap was 69 ps. The on-time was the small difference of two large delays, and a 0.1 % change of one skew ratio moved it from nothing to 65 ps.
-
-A set-reset latch per bit and polarity came next: set by the start of its own impulses, reset by the start of any impulse of the other polarity, so only edges would travel through the tapers. The latch did not flip at tt. The ten legs of each latch loaded every input with five gates, the 50 ps input impulses then peaked near 0.9 V, and the bench's neighbouring impulses overlapped at their tails, so set and reset legs fought for most of each impulse.
-
-The present drivers are the shortest path that we could make: a NOR per bit and polarity merges the two phases (and holds the devices off during park), and each weight-1 cell has a two-stage pull-down and a one-stage pull-up driver with smaller output devices. This still does not deliver 1 pJ at tt. The structural fix is to form the impulse only at the last stage, from edges that have already travelled through the tapers, for example by selecting each bit's static amplitude data with slow binary phase signals and gating the result with the 7 GHz parity square wave at the output driver. It is not built yet and is listed in `signoff/pending`.

@@ -1,69 +1,65 @@
 # PA and matching network
 
-The PA is an inverter stage with its drain on the matching network. Every one of the 32 delay units starts one impulse: even units pull the drain down, odd units pull it up, so the drain toggles at fc = 1/(2δ). The amplitude code of a unit selects which of the 15 weight-1 cells take part in its half period.
+The PA forms each carrier half cycle inside its output stacks. A pull-down stack is two NMOS in series from the drain to VSS, one gated by the Y window of its phase and bit and one by the inverted X window of the next phase. Unit k (even) opens its Y windows at t_k and unit k+1 opens X of the next phase at t_(k+1), so the stack conducts for one unit delay. The same edge at t_(k+1) opens the pull-up stacks of unit k+1, two PMOS in series from VDD to the drain. No gate of the PA ever carries a pulse shorter than three unit delays.
+
+Each phase has 15 weight-1 stacks: bit b of a unit's amplitude code opens 2^b of them. The X window of each phase closes all 15 stacks of the phase before it.
 
 ## Ports
 
-| port | domain | function |
+| Port | Domain | Function |
 | --- | --- | --- |
-| dnP_B | VDD | α one-shot, phase P, bit B: an impulse turns on the pull-downs of the weight-2^B cells |
-| upP_B | VDD | β one-shot, phase P, bit B: an impulse turns on the pull-ups of the weight-2^B cells |
-| park | VDD | high outside firing: every output device is held off and a weak device discharges the drain |
+| xP | VDD | complement of the X window of phase P (low for three unit delays) |
+| yP_B | VDD | complement of the Y window of phase P, bit B |
+| park | VDD | high outside firing: a weak device holds the drain at rest |
 | drain | | PA output, joined to se_rf |
 | vpwr, vss | | supply (VDD and VSS of the macro) |
 
 The RF level `se_rf` has the ports `drain rfout vss`, with RFOUT into 50 ohms.
 
-## Cells
-
-| cell | kind | contents |
-| --- | --- | --- |
-| se_pa_merge | leaf | NOR of the two phases of one bit and polarity, then a NOR with park that drives up to eight cells |
-| se_pa_cell | leaf | one weight-1 cell: a two-stage pull-down driver, a one-stage pull-up driver, NMOS 2 um (ng 2) and PMOS 5 um (ng 2) |
-| se_pa_park | leaf | parkb inverter and the weak drain hold device |
-| se_mn | leaf | the five cap_cmim capacitors of the network |
-| se_coils | leaf | L1 and L2 as ideal inductors with a series resistor for Q = 10 at 7 GHz |
-| se_pa | level | eight merges, 15 cells, park, estimated wiring (the smaller bits carry dummy load so every merge sees eight cells) |
-| se_rf | level | se_mn, se_coils, bondpad and the estimated pad capacitance |
-
 ## Drivers
 
-An impulse of about δ does not survive a tapered chain in this kit. A balanced lv inverter at fan-out 1 has about 27 ps delay and 30 ps edges at tt, and a chain of six inverters at fan-out 1.5 passes a 70 ps impulse only at 0.93 V and loses a 55 ps one (a one-off schematic run of such a chain at tt, not kept as a bench). Three drivers were tried (see the design failures): widening chains with a two-tap final gate, a set-reset latch per bit, and the short merge-and-cell path that is in place now. None of them delivers the pulse energy at tt yet.
+Every path starts at a combiner's complement output and ends at the stack gates, so the combiners all see one driver input of 1.0/0.5 µm. The paths differ in their last load and in the edge they must deliver, so their stage counts differ:
+
+| Cell | Path | Stages | Load |
+| --- | --- | --- | --- |
+| se_drive_y_alpha | Y of an even phase, rising at the NMOS Y gates | 5 | 8 NMOS Y gates (dummies pad bits 0 to 2) |
+| se_drive_y_beta | Y of an odd phase, falling at the PMOS Y gates | 6 | 8 PMOS Y gates |
+| se_drive_x_beta | X of an even phase, rising at the PMOS closing gates | 3 | 15 PMOS closing gates |
+| se_drive_x_alpha | X of an odd phase, falling at the NMOS closing gates | 4 | 15 NMOS closing gates |
+
+At the hand-over after a pull-down, the β Y path (which opens the pull-up) must lag the β X path (which closes the pull-down) by a small gap, and after a pull-up the α Y path must lag the α X path in the same way. The sizes were set with a one-off bench that drove each path from a 200 ps window into its real stacks with the drain held at half the supply. Its latencies (input 50 % to gate 50 %) were:
+
+| Path | tt (ps) | ss_hot (ps) | ff_cold (ps) |
+| --- | --- | --- | --- |
+| α Y | 190.0 | 266.0 | 127.1 |
+| β Y | 203.8 | 281.3 | 137.2 |
+| α X | 187.3 | 256.3 | 126.5 |
+| β X | 179.8 | 247.1 | 121.6 |
+
+So the gap after a pull-up (α Y minus α X) is 2.7, 9.7 and 0.6 ps and the gap after a pull-down (β Y minus β X) 23.9, 34.2 and 15.6 ps. The α X path keeps only 144 ps of a 200 ps window at ss_hot, because its three stages run at a fan-out near 4.6.
+
+## Stacks
+
+| Cell | Devices | Reason |
+| --- | --- | --- |
+| se_pa_n | Y 5.5 µm (ng 4) at the drain, X 5.5 µm (ng 4) at VSS | the largest that keeps the drain inside the network's shunt capacitance; equal halves give the least series resistance per gate area |
+| se_pa_p | Y 10 µm (ng 6) at the drain, X 10 µm (ng 6) at VDD | 1.8 times the NMOS, which keeps the drain's mean near mid-supply while firing |
+| se_pa_park | 0.15/1 µm NMOS from the drain to VSS | weak on purpose, so the drain settles slowly after a pulse |
+
+The Y device sits at the drain and the X device at the rail, so the node between them already sits at the rail when a window opens.
 
 ## Matching network
 
-The drain sees an elliptic low-pass section (shunt C1, series L1 with C2 across it), the series Norton capacitor C3, which also blocks DC, then a shunt L2, a series C4 and the shunt C5 at the pad. The published 65 nm values of this topology (C1 870 fF, C2 1.1 pF, C3 150 fF, C4 71 fF, C5 410 fF, L1 420 pH, L2 820 pH) put the L1-C2 notch at 7.4 GHz, so they do not carry over to a 7 GHz carrier. We optimized the seven values for a 30 ohm source and a 50 ohm load, with Q = 10 coils, for the largest in-band gain with at most 2 dB ripple from 6 to 8 GHz, 30 dB at 14 GHz and at least 15 dB at 3.5 GHz. Asking for more rejection at 3.5 GHz costs in-band loss quickly: 20 dB there raises the passband loss from 2.6 dB to 4.6 dB and drops the real part of the drain load to 12 ohms.
+The drain sees an elliptic low-pass section (shunt C1, series L1 with C2 across it), the series Norton capacitor C3, which also blocks DC, then a shunt L2, a series C4 and the shunt C5 at the pad. The published 65 nm values of this topology put the L1-C2 notch at 7.4 GHz, so they do not carry over to a 7 GHz carrier. We optimized the seven values for a 30 ohm source and a 50 ohm load, with Q = 10 coils, for the largest in-band gain with at most 2 dB ripple from 6 to 8 GHz, 30 dB at 14 GHz and at least 15 dB at 3.5 GHz.
 
-| element | value | realized as | reason |
+| Element | Value | Realized as | Reason |
 | --- | --- | --- | --- |
-| C1 | 467 fF | PA drain about 183 fF, MIM 13.7 x 13.7 um | low-pass shunt, absorbs the PA drain |
+| C1 | 467 fF | PA drain about 375 fF, MIM 7.9 x 7.9 µm | low-pass shunt, absorbs the PA drain |
 | L1 | 1.194 nH, 5.25 ohm | se_coils | low-pass series element |
-| C2 | 107 fF | MIM 8.4 x 8.4 um | notch with L1 at 14 GHz |
-| C3 | 244 fF | MIM 12.7 x 12.7 um | DC block, high-pass slope below the band |
+| C2 | 107 fF | MIM 8.4 x 8.4 µm | notch with L1 at 14 GHz |
+| C3 | 244 fF | MIM 12.7 x 12.7 µm | DC block, high-pass slope below the band |
 | L2 | 0.862 nH, 3.79 ohm | se_coils | shunt high-pass element |
-| C4 | 875 fF | MIM 24.15 x 24.15 um | series step from 50 ohms |
-| C5 | 301 fF | pad estimate 80 fF, MIM 12.1 x 12.1 um | output shunt |
+| C4 | 875 fF | MIM 24.15 x 24.15 µm | series step from 50 ohms |
+| C5 | 301 fF | pad estimate 80 fF, MIM 12.1 x 12.1 µm | output shunt |
 
-### Response
-
-Simulated with `benches/mn_ac.sp` (schematic, se_rf with the idle PA on the drain, 30 ohm port at the drain biased at VDD/2, 50 ohm load). Gains are relative to the peak between 5 and 9 GHz.
-
-| figure | tt | ss_hot | ff_cold |
-| --- | --- | --- | --- |
-| peak frequency (GHz) | 6.8 | 6.5 | 7.1 |
-| transducer gain at the peak (dB) | -2.62 | -2.69 | -2.57 |
-| 1.5 GHz (dB) | -35.5 | -34.0 | -37.2 |
-| 3.5 GHz (dB) | -15.0 | -13.7 | -16.5 |
-| 6.0 GHz (dB) | -1.00 | -0.44 | -1.89 |
-| 6.5 GHz (dB) | -0.12 | 0.00 | -0.51 |
-| 7.0 GHz (dB) | -0.05 | -0.25 | -0.01 |
-| 7.5 GHz (dB) | -0.44 | -0.80 | -0.15 |
-| 8.0 GHz (dB) | -1.01 | -1.44 | -0.59 |
-| 14 GHz (dB) | -30.3 | -25.6 | -21.5 |
-| drain load at 7 GHz (ohm) | 35.2 - j26.2 | 36.7 - j32.1 | 30.4 - j22.5 |
-
-The passband holds within 2 dB at every corner. The 14 GHz notch moves with the MIM corner (plus or minus 10 %), so its rejection falls below 30 dB at ss_hot and ff_cold.
-
-## PA results
-
-The PA is simulated in the whole transmitter (`pulse` bench) and on its own with `benches/pa.sp` (schematic, Gaussian table at 7.0 GHz, full amplitude, 16 inputs each driven by a 0.5/1 um inverter from a 20 ps PWL, park released 2 ns before the first impulse and set 2 ns after the last). Figures of the present drivers are in the README's results table, with the runs that made them.
+The drain has no DC path except the PA itself, so its mean while firing is set by the balance of the pull-up and pull-down stacks. With PMOS stacks of 13.5 µm the pull-ups won and the drain climbed to about 1.0 V during the burst (see the design failures).

@@ -30,9 +30,9 @@ The SPICE netlist `build/logic/se_sequencer.spice` has one subcircuit, `.subckt 
 | 15 to 24 | `pre_hi.0` to `pre_hi.9` | out | bit `i` closes its bank's switch to the 1.1 V reference when `code[i]` is 1 |
 | 25 to 34 | `pre_lo.0` to `pre_lo.9` | out | bit `i` closes its bank's switch to the 0.6 V reference when `code[i]` is 0 |
 | 35 | `share` | out | closes every bank onto its unit's supply |
-| 36 | `arm` | out | enables the routers |
+| 36 | `arm` | out | enables the window combiners |
 | 37 | `fire` | out | the edge that runs down the delay chain |
-| 38 | `park` | out | holds the PA drain low and disables its drivers |
+| 38 | `park` | out | holds the PA drain at rest through a weak device |
 | 39 | `ready` | out | high when awake with no trig pending. A trig sent then is not merged with an earlier one |
 | 40 | `VDD` | supply | |
 | 41 | `VSS` | supply | |

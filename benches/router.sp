@@ -2,7 +2,7 @@
 .include ../circuits/se_unit.spice
 .include ../circuits/se_router.spice
 .include ../circuits/se_leg.spice
-.param vddd=0.65
+.param vddd=0.75
 
 vdd vdd 0 {vdd}
 vsup sup 0 {vddd}
@@ -103,20 +103,20 @@ meas tran start_even when v(opp4)=v(half) rise=1
 meas tran stop_even when v(same4)=v(half) fall=1
 meas tran start_odd when v(same5)=v(half) rise=1
 meas tran stop_odd when v(opp5)=v(half) fall=1
-let delta_065_ps = (tk2 - tk) / 2 * 1e12
-let start_even_065_ps = (start_even - tk) * 1e12
-let start_odd_065_ps = (start_odd - tk1) * 1e12
-let start_skew_065_ps = start_even_065_ps - start_odd_065_ps
-let stop_even_065_ps = (stop_even - tk) * 1e12
-let stop_odd_065_ps = (stop_odd - tk1) * 1e12
-let stop_skew_065_ps = stop_even_065_ps - stop_odd_065_ps
-print delta_065_ps
-print start_even_065_ps
-print start_odd_065_ps
-print start_skew_065_ps
-print stop_even_065_ps
-print stop_odd_065_ps
-print stop_skew_065_ps
+let delta_075_ps = (tk2 - tk) / 2 * 1e12
+let start_even_075_ps = (start_even - tk) * 1e12
+let start_odd_075_ps = (start_odd - tk1) * 1e12
+let start_skew_075_ps = start_even_075_ps - start_odd_075_ps
+let stop_even_075_ps = (stop_even - tk) * 1e12
+let stop_odd_075_ps = (stop_odd - tk1) * 1e12
+let stop_skew_075_ps = stop_even_075_ps - stop_odd_075_ps
+print delta_075_ps
+print start_even_075_ps
+print start_odd_075_ps
+print start_skew_075_ps
+print stop_even_075_ps
+print stop_odd_075_ps
+print stop_skew_075_ps
 
 alterparam vddd=0.85
 reset

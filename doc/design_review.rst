@@ -60,8 +60,10 @@ Plan review
    * - A self-timed combiner cannot track δ: it fires twice at ff_cold or overlaps the PA devices at
        ss_hot.
      - high
-     - The combiner output follows its legs, and its restore device is weaker than one leg, so it
-       lifts the node only after the legs let go. The PA drivers set the break-before-make gap.
+     - The combiner output follows its legs. Its restore device is always on and about a third of
+       one leg at tt, so the output cannot end a window by itself; it is ratioed against the legs,
+       and at tt its node falls only part of the way in some windows (``signoff/pending``). The
+       PA drivers set the break-before-make gap.
      - ``combiner`` bench (window width at the output, tt, ss_hot and ff_cold); ``driver`` and
        ``pa`` benches print the overlap of the pull-down and pull-up stacks. Counting windows per
        combiner output in the whole transmitter is not built yet (``signoff/pending``).
@@ -133,10 +135,11 @@ README's results and the row in ``signoff/pending``.
    * - α stacks need Y true and β stacks need Y inverted; one extra inverter on one side makes
        half cycles of about 105 and 17 ps.
      - high
-     - ``se_pts`` gives its window true (pass gate) and complement (inverter) at the same depth;
-       α paths take the true output and β paths the complement, and the unused output carries a
-       dummy driver input (``se_drive_load``).
-     - ``combiner`` bench (out and out_n skew); ``driver`` bench (α and β latency).
+     - Every path starts at the combiner's complement output, so no combiner needs two matched
+       outputs. The drivers take three to six stages, chosen so that each path reaches its gates at
+       the latency the hand-over needs; this departs from equal stage counts and has not been
+       reviewed yet (``signoff/pending``).
+     - ``driver`` bench (latency of each path, both hand-over gaps, window widths).
    * - Unit 31's pull-up is closed by X_2, whose next leg would be an end unit with no legs, so
        the last half cycle lasts 3δ; routers 0 to 2 and 32 to 34 carry fewer leg gates.
      - high

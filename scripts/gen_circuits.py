@@ -358,8 +358,9 @@ def combiner_bench():
                               f"print skew_xy{phase}_ps",
                               "end"]
         else:
-            lines += ["let amp_shift_even_ps = start_even_odd_ps - start_even_even_ps",
-                      "let amp_shift_odd_ps = start_odd_odd_ps - start_odd_even_ps",
+            # the first run's vectors stay in its own plot, tran1
+            lines += ["let amp_shift_even_ps = start_even_odd_ps - tran1.start_even_even_ps",
+                      "let amp_shift_odd_ps = start_odd_odd_ps - tran1.start_odd_even_ps",
                       "print amp_shift_even_ps amp_shift_odd_ps"]
     lines += [".endc", ".end"]
     write(ROOT / "benches" / "combiner.sp", lines)

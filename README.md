@@ -1,19 +1,23 @@
 # sonedge
 
-sonedge is an impulse-radio UWB transmitter for 6.5 to 7.5 GHz on IHP SG13G2, built as a hard macro for an energy-harvesting sensor node. A fire edge runs down 32 single-inverter delay units. Each unit has its own supply node (vddd), which is set before every pulse by charge sharing between its capacitor C0 and a 5-bit coarse and a 4-bit fine bank of cap_cmim units precharged to 1.1 V or 0.6 V. The unit delay δ, and with it fc = 1/(2δ), is therefore set by a 10-bit code in fine steps of 20 to 35 MHz, with no buffer and no idle current. Each unit's edge starts an impulse, the routers and the α and β combiners turn even-unit impulses into PA pull-downs and odd-unit impulses into pull-ups, and a 4-bit inverter PA with an integrated matching network is to send a Gaussian-shaped pulse into 50 Ω. A SystemVerilog sequencer on the kit's standard cells runs sleep, wake, charge sharing, firing and recharge.
+sonedge is an impulse-radio UWB transmitter for 6.5 to 7.5 GHz on IHP SG13G2, built as a hard macro for an energy-harvesting sensor node. A fire edge runs down 32 single-inverter delay units and four end units. Each unit has its own supply node (vddd), which is set before every pulse by charge sharing between its capacitor C0 and a 5-bit coarse and a 4-bit fine bank of cap_cmim units precharged to 1.1 V or 0.6 V. The unit delay δ, and with it fc = 1/(2δ), is therefore set by a 10-bit code, with no buffer and no idle current.
+
+In this kit a unit delay is about one fan-out-of-4 delay, so no node carries a δ-wide impulse. Each unit's router gives a start and a stop step on the unit's own supply. A window leg of unit k conducts from its start step to the stop step of unit k+3, so every combiner output is a window three unit delays wide. Units fall into six phases (k mod 6): the even phases (α) pull the PA drain down and the odd phases (β) pull it up. Each half cycle exists only inside a PA output stack, as the overlap of a Y window (with its amplitude bit) and the inverted X window of the next phase, so the drain toggles once per unit delay. A 4-bit amplitude per unit selects 1, 2, 4 and 8 weight-1 stacks, which shapes the pulse, and an integrated matching network feeds 50 Ω. A SystemVerilog sequencer on the kit's standard cells runs sleep, wake, charge sharing, firing and recharge.
 
 ```
  trig,en,clk ─► sequencer ─► line drivers ─► pre_hi/lo[9:0] (true and complement), share, arm, fire, park
                    │ fire
                    ▼
- VREFH,VREFL ─► [slice 0]─►[slice 1]─► … ─►[slice 31]─►[end unit]   slice = unit on vddd + C0 + banks
-                 │ch[3:0]    │ch[3:0]         │ch[3:0]                       + impulse gate + router on gated VDD
-                 ▼ even k    ▼ odd k
-           α combiners (4 bits × 2 phases)   β combiners (4 bits × 2 phases)   amp bits enable the legs
-                 └──► one-shots ──► PA: 4 binary slices, drivers, park ──► MN (cmim in core) ─► coils, pad ─► RFOUT
+ VREFH,VREFL ─► [slice 0]─►[slice 1]─► … ─►[slice 31]─►[slices 32..35]   slice = unit + router on vddd + C0 + banks
+                 │start,stop │start,stop                                   (end units close the last half cycle)
+                 ▼           ▼
+      window legs: amp · start_k · stop_(k+3), six per combiner  ──►  30 combiners: X_p and Y_p,b, p = k mod 6
+                 │ complement windows, three unit delays wide
+                 ▼
+      drivers (3 to 6 stages) ─► PA stacks: Y_p,b · not X_(p+1), NMOS for even p, PMOS for odd p ─► MN ─► RFOUT, 50 Ω
 ```
 
-This is a first cut. Every block exists as transistors and the whole transmitter runs in ngspice with the sequencer as standard cells, but no pulse reaches RFOUT yet, because the PA drivers lose the impulses (see the design failures in doc/), and several other rows of the specification are not met. They stand in `signoff/pending` with their reasons.
+This is still a first cut. Every block exists as transistors and the whole transmitter runs in ngspice with the sequencer as standard cells, but no pulse reaches RFOUT yet: the window combiners are ratioed against legs whose gates swing only vddd, and at tt their nodes fall only part of the way in some windows. The design failures in doc/ give the causes and what was tried, and `signoff/pending` lists every row and part that is open.
 
 ## Results
 
@@ -66,17 +70,19 @@ make pulse     # one pulse at typical; waveform.png and spectrum.png under build
 make test      # unit tests, then signoff run on each configuration in signoff/
 ```
 
-`make test` needs the `signoff` command, which is the project's sign-off tool and is installed on the project's machines. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. `.ci/run` installs what the project uses and calls `make test`.
+Both commands install the Python packages they import (numpy, scipy, matplotlib, pytest) and build the sequencer netlist first. `make pulse` writes its plots whether or not the rows are met. `make blocks` runs the block benches at typical.
+
+`make test` needs the `signoff` command, which is the project's sign-off tool and is installed on the project's machines. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. There are two configurations: `signoff/sonedge.toml` judges the whole transmitter on the schematic, and `signoff/sonedge_slice.toml` judges the delay slice (the code sweep now, DRC, LVS and extraction once it is drawn). `.ci/run` installs what the project uses and calls `make test`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one leaf block a file (hand-written SPICE); circuits/levels/ holds the slice, chain, core and top, with estimated wire loads |
+| circuits/ | one leaf block a file (hand-written SPICE); circuits/levels/ holds the slice, chain, PA, RF, core and top, with estimated wire loads |
 | rtl/, synth/ | the sequencer and its synthesis to the kit's standard cells |
 | benches/ | the benches that signoff runs, and the sequencer's Icarus benches |
 | sonedge/ | measurement code, deck writers and plots (Python) |
-| scripts/ | the generator of the repetitive netlists (banks, combiner, levels) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| scripts/ | the generator of the repetitive netlists (banks, levels, PA) and of the PA, driver and combiner benches |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design review, delay range, CPU times, block notes and design failures |
 | tests/ | unit tests of the measurement code |

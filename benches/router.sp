@@ -1,7 +1,7 @@
 * sonedge router, even and odd start and stop steps over the pulse supply
 .include ../circuits/se_unit.spice
 .include ../circuits/se_router.spice
-.include ../circuits/se_leg.spice
+.include ../circuits/se_shift.spice
 .param vddd=0.75
 
 vdd vdd 0 {vdd}
@@ -12,21 +12,13 @@ vhalf half 0 {vddd/2}
 vfire fire 0 pwl(0 0 100p 0 130p {vddd})
 rfire fire o_in 200
 
-* leg gate loads, start and stop
+* step shifter loads, start and stop
 .subckt load_start x on vtop vss
-xleg0 vss vtop x on vss se_leg
-xleg1 vss vtop x on vss se_leg
-xleg2 vss vtop x on vss se_leg
-xleg3 vss vtop x on vss se_leg
-xleg4 vss vtop x on vss se_leg
+xshift x vss s d vtop vtop vss se_shift
 cw x vss 3f
 .ends load_start
 .subckt load_stop x on vtop vss
-xleg0 vss vtop on x vss se_leg
-xleg1 vss vtop on x vss se_leg
-xleg2 vss vtop on x vss se_leg
-xleg3 vss vtop on x vss se_leg
-xleg4 vss vtop on x vss se_leg
+xshift vss x s d vtop vtop vss se_shift
 cw x vss 3f
 .ends load_stop
 

@@ -27,9 +27,9 @@ Plan review
    * - Router load on vddd changes with the amplitude bits, so PA edges move with amplitude while
        the unit edges do not.
      - high
-     - Routers carry no gating at all. Every router output drives exactly five leg gates (dummy
-       legs fill the ends of the chain), and the amplitude device sits at the top of each leg, so
-       neither the code nor the amplitude changes a router's load.
+     - Routers carry no gating at all. Each router output drives one 2 µm gate of its unit's step
+       shifter (``se_shift``), which moves the step onto VDD, so neither the code nor the
+       amplitude changes a router's load.
      - ``combiner`` bench (change of the start step's delay between amp 0 and 15 in the
        neighbouring unit). The ``pulse`` bench prints the chain fc beside the RFOUT fc. The
        comparison of the Gaussian, all-1 and all-15 tables in the ``pulse`` bench is not built
@@ -60,10 +60,11 @@ Plan review
    * - A self-timed combiner cannot track δ: it fires twice at ff_cold or overlaps the PA devices at
        ss_hot.
      - high
-     - The combiner output follows its legs. Its restore device is always on and about a third of
-       one leg at tt, so the output cannot end a window by itself; it is ratioed against the legs,
-       and at tt its node falls only part of the way in some windows (``signoff/pending``). The
-       PA drivers set the break-before-make gap.
+     - No node is used twice in a pulse. Each unit's start step pulls its own precharged shifter
+       node once, and the legs and combiners are static gates on VDD, so a window ends only when
+       the shifter node of unit k+3 falls. The PA drivers set the break-before-make gap. This
+       departs from the reviewed plan's feedback combiner (``doc/failures.md``) and has not been
+       reviewed yet (``signoff/pending``).
      - ``combiner`` bench (window width at the output, tt, ss_hot and ff_cold); ``driver`` and
        ``pa`` benches print the overlap of the pull-down and pull-up stacks. Counting windows per
        combiner output in the whole transmitter is not built yet (``signoff/pending``).
@@ -136,7 +137,7 @@ README's results and the row in ``signoff/pending``.
        half cycles of about 105 and 17 ps.
      - high
      - Every path starts at the combiner's complement output, so no combiner needs two matched
-       outputs. The drivers take three to six stages, chosen so that each path reaches its gates at
+       outputs. The drivers take three to five stages, chosen so that each path reaches its gates at
        the latency the hand-over needs; this departs from equal stage counts and has not been
        reviewed yet (``signoff/pending``).
      - ``driver`` bench (latency of each path, both hand-over gaps, window widths).
@@ -144,12 +145,14 @@ README's results and the row in ``signoff/pending``.
        the last half cycle lasts 3δ; routers 0 to 2 and 32 to 34 carry fewer leg gates.
      - high
      - Four end units (32 to 35) as full slices; unit 32 has an X_2 leg; the sixth leg slot of
-       phases 2 to 5 and dummy legs on routers 0 to 2 give every router five leg gates.
+       phases 2 to 5 and dummy legs on shifters 0 to 2 give every step five leg inputs.
      - ``pulse`` bench prints every drain half cycle and the last one.
    * - X legs had two devices and Y legs three, and a zero amp bit at the foot halved the start
        device's gate load.
      - medium
-     - Every leg is the same three devices (``se_leg``), amp device at the top, tied on in X legs.
+     - Every leg is the same static NAND3 (``se_leg``) of the step, the shifter node of unit k+3
+       and the amp bit, which is tied high in X legs. The amp bit sits on VDD behind the shifter,
+       so it changes no router load.
      - ``combiner`` bench at tt, ss_hot and ff_cold, amp 0 and 15 in adjacent units.
    * - With six phases of stacks on the drain, energy falls about as the square of drive current,
        so 1.6 pJ at typical gives under 1 pJ at ss_hot.

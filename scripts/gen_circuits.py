@@ -85,19 +85,19 @@ def phase_units(phase):
 
 
 def leg_slots(phase, bit):
-    """(amp, start, stop) of the six legs of one combiner; bit None is the X combiner."""
+    """(amp, step, closing node) of the six legs of one combiner; bit None is the X combiner."""
     slots = []
     for unit in phase_units(phase):
         amp = "vpwr" if bit is None else f"amp{BITS * unit + bit}"
-        slots.append((amp, f"start{unit}", f"stop{unit + 3}"))
-    # unit 32 closes unit 31's pull-up through X_2; in the Y_2 combiners it only loads its router
-    # the end units 33 to 35 fill the sixth slot of phases 3 to 5 and never conduct
+        slots.append((amp, f"s{unit}", f"d{unit + 3}"))
+    # Unit 32 closes unit 31's pull-up through X_2. Units 33 to 35 fill the sixth slot of phases 3
+    # to 5 as loads only, so every step drives five legs.
     if len(slots) < LEGS:
         extra = UNITS + phase - 2
         if phase == 2:
-            slots.append(("vpwr" if bit is None else "vss", "start32", "stop35"))
+            slots.append(("vpwr" if bit is None else "vss", "s32", "d35"))
         else:
-            slots.append(("vss", f"start{extra}", "vss"))
+            slots.append(("vss", f"s{extra}", "vpwr"))
     assert len(slots) == LEGS
     return slots
 
@@ -106,12 +106,37 @@ def combiner_name(phase, bit):
     return f"x{phase}" if bit is None else f"y{phase}_{bit}"
 
 
+def window_path(vpwr, vss, arm, step_names):
+    """Shifters, legs and combiners; step_names(unit) gives the router's (start, stop) nets."""
+    lines = ["* step shifters"]
+    for unit in range(CHAIN):
+        start, stop = step_names(unit)
+        lines.append(f"xshift{unit} {start} {stop} s{unit} d{unit} {arm} {vpwr} {vss} se_shift")
+    lines.append("* window legs, six slots a combiner")
+    for phase in range(6):
+        for bit in (None, 0, 1, 2, 3):
+            name = combiner_name(phase, bit)
+            for slot, (amp, step, closing) in enumerate(leg_slots(phase, bit)):
+                lines.append(f"xleg_{name}_{slot} g_{name}_{slot} {step} {closing} {amp} {vpwr} {vss} se_leg")
+    lines.append("* dummy legs: steps 0 to 2 close no window")
+    for unit in range(3):
+        for index in range(5):
+            lines.append(f"xdummy{unit}_{index} g_dummy{unit}_{index} {vss} d{unit} {vss} {vpwr} {vss} se_leg")
+    lines.append("* combiners; every PA path starts from the complement output")
+    for phase in range(6):
+        for bit in (None, 0, 1, 2, 3):
+            name = combiner_name(phase, bit)
+            legs = " ".join(f"g_{name}_{slot}" for slot in range(LEGS))
+            lines.append(f"xpts_{name} {legs} wn_{name} {vpwr} {vss} se_pts")
+    return lines
+
+
 def core():
     codes = " ".join(f"code{bit}" for bit in range(10))
     amps = " ".join(f"amp{index}" for index in range(UNITS * BITS))
     names = [combiner_name(phase, bit) for phase in range(6) for bit in (None, 0, 1, 2, 3)]
     pa_order = [f"x{phase}" for phase in range(6)] + [f"y{phase}_{bit}" for phase in range(6) for bit in range(BITS)]
-    lines = ["* sonedge core: sequencer, line drivers, delay chain, window legs, combiners and PA",
+    lines = ["* sonedge core: sequencer, line drivers, delay chain, step shifters, window legs, combiners and PA",
              f".subckt se_core vpwr vss refhi reflo clk rst_n en trig {codes} {amps} drain ready",
              "* sequencer as standard cells (build/logic/se_sequencer.spice)",
              f"xseq clk rst_n en trig {codes} " + " ".join(f"seq_pre_hi{bit}" for bit in range(10)) + " "
@@ -123,21 +148,7 @@ def core():
     for line in ("share", "arm", "fire", "park"):
         lines.append(f"xld_{line} seq_{line} {line} {line}_n vpwr vss se_line_driver")
     lines.append(f"xchain fire {steps()} share share_n {ALL_LINES} refhi reflo vpwr vss se_chain")
-    lines.append("* window legs, six slots a combiner")
-    for phase in range(6):
-        for bit in (None, 0, 1, 2, 3):
-            name = combiner_name(phase, bit)
-            for slot, (amp, start, stop) in enumerate(leg_slots(phase, bit)):
-                lines.append(f"xleg_{name}_{slot} n_{name} {amp} {start} {stop} vss se_leg")
-    lines.append("* dummy legs: routers 0 to 2 stop no window")
-    for unit in range(3):
-        for index in range(5):
-            lines.append(f"xdummy{unit}_{index} vpwr vss vss stop{unit} vss se_leg")
-    lines.append("* combiners; every PA path starts from the complement output")
-    for phase in range(6):
-        for bit in (None, 0, 1, 2, 3):
-            name = combiner_name(phase, bit)
-            lines.append(f"xpts_{name} n_{name} arm arm_n wn_{name} vpwr vss se_pts")
+    lines += window_path("vpwr", "vss", "arm", lambda unit: (f"start{unit}", f"stop{unit}"))
     lines.append(f"xpa {' '.join('wn_' + name for name in pa_order)} park drain vpwr vss se_pa")
     lines.append("* estimated wire loads")
     lines += [f"cw_pre_hi{bit} pre_hi{bit} vss 150f" for bit in range(10)]
@@ -148,7 +159,8 @@ def core():
               "cw_fire fire vss 10f", "cw_park park vss 30f"]
     lines += [f"cw_start{unit} start{unit} vss 3f" for unit in range(CHAIN)]
     lines += [f"cw_stop{unit} stop{unit} vss 3f" for unit in range(CHAIN)]
-    lines += [f"cw_n_{name} n_{name} vss 4f" for name in names]
+    lines += [f"cw_s{unit} s{unit} vss 5f" for unit in range(CHAIN)]
+    lines += [f"cw_d{unit} d{unit} vss 3f" for unit in range(CHAIN)]
     lines += [f"cw_wn_{name} wn_{name} vss 2f" for name in names]
     lines.append(".ends se_core")
     write(CIRCUITS / "levels" / "se_core.spice", lines)
@@ -251,26 +263,20 @@ def pa_bench():
 
 
 def combiner_bench():
-    """Units on their own supply capacitors, routers, and every leg and combiner of the core."""
-    count = 21
-    table = {"even": [15 if unit % 2 == 0 else 0 for unit in range(count)],
-             "odd": [0 if unit % 2 == 0 else 15 for unit in range(count)]}
-    lines = ["* sonedge routers, window legs and combiners on a 21-unit chain, every phase",
+    """The chain on its own supply capacitors, routers, and the whole window path of the core."""
+    count = CHAIN
+    lines = ["* sonedge routers, step shifters, window legs and combiners on the 36-unit chain, every phase",
              ".param vddd={vdd > 1.3 ? 0.87 : (vdd < 1.17 ? 1.03 : 0.94)}",
              ".param even=1",
-             "vdd vdd 0 {vdd}",
-             "vcomb vcomb 0 {vdd}",
+             "vdd vpwr 0 {vdd}",
+             "vss vss 0 0",
              "vsup sup 0 {vddd}",
              "vhalf half 0 {vddd/2}",
              "vmid mid 0 {vdd/2}",
-             "vbiteven biteven 0 {even*vdd}",
-             "vbitodd bitodd 0 {vdd-even*vdd}",
              "* arm through an inverter, set well before the fire edge",
              "varm arm_src 0 pwl(0 {vdd} 50p {vdd} 80p 0)",
-             "xmpa arm arm_src vdd vdd sg13_lv_pmos w=2u l=0.13u",
+             "xmpa arm arm_src vpwr vpwr sg13_lv_pmos w=2u l=0.13u",
              "xmna arm arm_src 0 0 sg13_lv_nmos w=1u l=0.13u",
-             "xmpb arm_n arm vdd vdd sg13_lv_pmos w=2u l=0.13u",
-             "xmnb arm_n arm 0 0 sg13_lv_nmos w=1u l=0.13u",
              "vfire fire_src 0 pwl(0 0 200p 0 230p {vddd})",
              "rfire fire_src fire 200"]
     previous = "fire"
@@ -291,32 +297,17 @@ def combiner_bench():
     def stop_of(unit):
         return f"same{unit}" if unit % 2 == 0 else f"opp{unit}"
 
-    names = []
-    for phase in range(6):
-        for bit in (None, 0, 1, 2, 3):
-            name = f"x{phase}" if bit is None else f"y{phase}_{bit}"
-            names.append(name)
-            slot = 0
-            for unit in range(phase, count, 6):
-                if bit is None:
-                    amp = "vdd"
-                else:
-                    amp = "biteven" if unit % 2 == 0 else "bitodd"
-                stop = stop_of(unit + 3) if unit + 3 < count else ("vdd" if bit is None else "0")
-                lines.append(f"xleg_{name}_{slot} n_{name} {amp if unit + 3 < count or bit is None else '0'} {start_of(unit)} {stop} 0 se_leg")
-                slot += 1
-            while slot < LEGS:
-                lines.append(f"xleg_{name}_{slot} n_{name} 0 0 0 0 se_leg")
-                slot += 1
-            lines += [f"xpts_{name} n_{name} arm arm_n wn_{name} vcomb 0 se_pts",
-                      f"cwn_{name} n_{name} 0 4f",
-                      f"xdp_{name} d_{name} wn_{name} vdd vdd sg13_lv_pmos w=1.0u l=0.13u",
-                      f"xdn_{name} d_{name} wn_{name} 0 0 sg13_lv_nmos w=0.5u l=0.13u",
-                      f"cwwn_{name} wn_{name} 0 2f"]
-    lines.append("* dummy legs: routers 0 to 2 stop no window")
-    for unit in range(3):
-        for index in range(5):
-            lines.append(f"xdummy{unit}_{index} vdd 0 0 {stop_of(unit)} 0 se_leg")
+    lines.append("* amplitude 15 on even units and 0 on odd units, or the other way round")
+    for index in range(UNITS * BITS):
+        level = "{even*vdd}" if (index // BITS) % 2 == 0 else "{vdd-even*vdd}"
+        lines.append(f"vamp{index} amp{index} 0 {level}")
+    lines += window_path("vpwr", "vss", "arm", lambda unit: (start_of(unit), stop_of(unit)))
+    names = [combiner_name(phase, bit) for phase in range(6) for bit in (None, 0, 1, 2, 3)]
+    lines.append("* each output into a PA driver's first stage and its wire")
+    for name in names:
+        lines += [f"xdp_{name} d_{name} wn_{name} vpwr vpwr sg13_lv_pmos w=1.0u l=0.13u",
+                  f"xdn_{name} d_{name} wn_{name} 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+                  f"cwwn_{name} wn_{name} 0 2f"]
     saves = " ".join(["v(half)", "v(mid)"] + [f"v(o{unit})" for unit in range(count)] + [f"v({start_of(unit)})" for unit in (8, 9)]
                      + [f"v(wn_x{phase}) v(wn_y{phase}_3)" for phase in range(6)])
     lines += [".option method=gear reltol=1e-4",

@@ -11,10 +11,17 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 SEQUENCER = ROOT / "build" / "logic" / "se_sequencer.spice"
 UNITS = 32
 BITS = 4
+# edge of the precharge, share and fire lines
+LINE_EDGE_PS = 50
 # three lead-in slices, the measured pair, one load slice
 SLICE_BENCH_UNITS = 6
 FAILED = re.compile(r"^\s*(Error|ERROR|Fatal)\b(?!: measure)|simulation\(s\) aborted|Timestep too small|Unable to open|"
                     r"Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
+
+# Power-up with uic. A 5 ns ramp stops with "timestep too small" at ss_cold, and so does VDD first
+# with the references 5 ns later; 20 ns for all three together runs.
+RAMP = 20e-9
+RESET_RELEASE = 25e-9
 
 # Gaussian amplitude table at full amplitude, unit 0 to 31
 GAUSSIAN = [1, 1, 1, 2, 2, 3, 4, 5, 7, 8, 10, 11, 13, 14, 15, 15, 15, 15, 14, 13, 11, 10, 8, 7, 5, 4, 3, 2, 2, 1, 1, 1]
@@ -65,6 +72,33 @@ def run(deck_text, name):
     return log
 
 
+def pwl(points):
+    """A pwl() source value from (time, value) pairs; a value may be a {parameter} expression."""
+    points = list(points)
+    if not points:
+        raise ValueError("a pwl source needs at least one point")
+    times = [float(time) for time, _ in points]
+    if times[0] < 0 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError(f"pwl times must start at or after 0 and increase: {times}")
+    return "pwl(" + " ".join(f"{time:.6g} {value}" for time, (_, value) in zip(times, points)) + ")"
+
+
+def powered_up():
+    """Supplies, references through 100 ohm and rst_n for a transient that starts with uic from 0 V.
+
+    Every supply and reference ramps together, and rst_n is held low through the ramp.
+    """
+    vdd = "{vdd}"
+    lines = []
+    for source, node, value in (("vdd", "vpwr", vdd), ("vhi", "host_hi", vdd),
+                                ("vrefh", "vrefh_src", "{vrefh}"), ("vrefl", "vrefl_src", "{vrefl}")):
+        lines.append(f"{source} {node} 0 {pwl([(0, 0), (RAMP, value)])}")
+    lines += ["rrefh vrefh_src refhi 100", "rrefl vrefl_src reflo 100",
+              f"vrst rst_src 0 {pwl([(0, 0), (RESET_RELEASE, 0), (RESET_RELEASE + 1e-10, vdd)])}",
+              "rrst rst_src rst_n 100"]
+    return lines
+
+
 def code_bits(code):
     return [(code >> bit) & 1 for bit in range(10)]
 
@@ -73,13 +107,17 @@ def amp_bits(table):
     return [(table[unit] >> bit) & 1 for unit in range(UNITS) for bit in range(BITS)]
 
 
-def slice_deck(codes, share_ns=4.0):
+def slice_deck(codes, share_ns=4.0, step_ps=20, tail_ns=2.0, reload=True):
     """Six slices at one code, swept over codes with alterparam: three lead-in slices settle the
     edge, slices 3 and 4 are measured, slice 5 and a dummy unit load them as the chain would.
 
     The precharge and share lines come from the bench as a line driver would drive them, so each
     code precharges its banks, shares, and fires one edge; fc is 1/(t(e4) - t(e2)), one rising
     and one falling unit delay.
+
+    With reload=False the precharge lines are set with alter between runs in place of alterparam
+    and reset, which saves parsing the deck again for every code. tail_ns is the time left after
+    the fire edge and must cover five unit delays of the slowest code in the list.
     """
     lines = ["* sonedge slice code sweep", *includes(),
              ".param " + " ".join(f"b{bit}=0" for bit in range(10)),
@@ -87,7 +125,7 @@ def slice_deck(codes, share_ns=4.0):
              "vdd vpwr 0 {vdd}",
              "rrefh vrefh_src refhi 100", "vrefh vrefh_src 0 {vrefh}",
              "rrefl vrefl_src reflo 100", "vrefl vrefl_src 0 {vrefl}"]
-    edge = "50p"
+    edge = f"{LINE_EDGE_PS}p"
     for bit in range(10):
         # precharged at the operating point, opened at 0.5 ns, before share closes
         lines.append(f"vph{bit} pre_hi{bit} 0 pwl(0 {{b{bit}*vdd}} 0.5n {{b{bit}*vdd}} {{0.5n+{edge}}} 0)")
@@ -104,23 +142,32 @@ def slice_deck(codes, share_ns=4.0):
     for unit in range(SLICE_BENCH_UNITS):
         lines.append(f"xs{unit} {previous} e{unit} vddd{unit} same{unit} opp{unit} share share_n {pre} refhi reflo vpwr 0 se_slice")
         previous = f"e{unit}"
-        # each router output drives five leg gates and its wire, as in the core
+        # the router outputs drive a step shifter and their wires, as in the core
         start, stop = (f"same{unit}", f"opp{unit}") if unit % 2 else (f"opp{unit}", f"same{unit}")
-        for index in range(5):
-            lines.append(f"xlegs{unit}_{index} vpwr 0 {start} 0 0 se_leg")
-            lines.append(f"xlegp{unit}_{index} vpwr 0 0 {stop} 0 se_leg")
+        lines.append(f"xshift{unit} {start} {stop} s{unit} d{unit} vpwr vpwr 0 se_shift")
         lines += [f"cw_same{unit} same{unit} 0 3f", f"cw_opp{unit} opp{unit} 0 3f"]
     last = SLICE_BENCH_UNITS - 1
     lines += [f"xload e{last} eload vddd{last} 0 se_unit", "cload eload 0 1f"]
     # the 20 ps print step lets the share phase take long steps; trtol=1 keeps the edges accurate
-    lines += [".option method=gear reltol=1e-4 trtol=1",
-              ".tran 20p {tfire+2n}",
+    options = "method=gear reltol=1e-4 trtol=1"
+    if not reload:
+        # the plain Newton start of the operating point fails on this deck and gmin stepping
+        # follows anyway, so skip it
+        options += " noopiter"
+    lines += [f".option {options}",
+              f".tran {step_ps:g}p {{tfire+{tail_ns:g}n}}",
               ".save v(e2) v(e4) v(vddd3)",
               ".control"]
+    if not reload:
+        lines.append("let supply = @vdd[dc]")
     for code in codes:
-        # alterparam takes one parameter a line
-        lines += [f"alterparam b{bit}={value}" for bit, value in enumerate(code_bits(code))]
-        lines += ["reset", "run",
+        if reload:
+            # alterparam takes one parameter a line
+            lines += [f"alterparam b{bit}={value}" for bit, value in enumerate(code_bits(code))]
+            lines += ["reset"]
+        else:
+            lines += ["destroy all", *_alter_lines(code)]
+        lines += ["run",
                   "let t2 = 0", "let t4 = 0", "let fc = 0",
                   f"meas tran vsh find v(vddd3) at={share_ns + 0.9}n",
                   "let half = vsh/2",
@@ -130,6 +177,16 @@ def slice_deck(codes, share_ns=4.0):
                   f'echo "SWEEP {code} $&fc $&vsh"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def _alter_lines(code):
+    """The precharge lines of one code as alter commands, the same waveforms that the parameters give."""
+    lines = []
+    for bit, value in enumerate(code_bits(code)):
+        high, low = ("$&supply", "0") if value else ("0", "$&supply")
+        for name, start, end in (("vph", high, "0"), ("vphn", low, "$&supply"), ("vpl", low, "0"), ("vpln", high, "$&supply")):
+            lines.append(f"alter @{name}{bit}[pwl] = [ 0 {start} 0.5n {start} {500 + LINE_EDGE_PS}p {end} ]")
+    return lines
 
 
 def parse_sweep(log, codes):

@@ -10,6 +10,7 @@ from scipy.optimize import OptimizeWarning, curve_fit
 
 Gap = namedtuple("Gap", "size lower upper")
 StepStats = namedtuple("StepStats", "mean min")
+PeriodEnergy = namedtuple("PeriodEnergy", "event rest total")
 
 DIRECTIONS = {"rise": 1, "fall": -1, "both": 0}
 
@@ -302,6 +303,67 @@ def energy_drawn_total(t, sources, start, stop):
     return sum(drawn.values()), drawn
 
 
+def residual(t, v, final, at):
+    """How far v is from its final value at time at."""
+    t, v = trace(t, v)
+    if not t[0] <= at <= t[-1]:
+        raise ValueError(f"{at:g} s is outside the data ({t[0]:g} to {t[-1]:g} s)")
+    final = _finite_values([final], "final value")[0]
+    return float(abs(np.interp(at, t, v) - final))
+
+
+def quiet_power(t, sources, start, stop, tolerance=0.05, floor=0.0):
+    """Mean power drawn from several sources over a window whose two halves agree.
+
+    The halves must differ by at most tolerance of the larger one plus floor
+    (in W), or the window is not settled and a ValueError is raised. A window
+    over a clocked circuit should hold a whole number of clock periods in each half.
+    """
+    middle = 0.5 * (start + stop)
+    first, _ = energy_drawn_total(t, sources, start, middle)
+    second, _ = energy_drawn_total(t, sources, middle, stop)
+    first_power = first / (middle - start)
+    second_power = second / (stop - middle)
+    if abs(first_power - second_power) > tolerance * max(first_power, second_power) + floor:
+        raise ValueError(f"power moves from {first_power:.4g} W to {second_power:.4g} W over the window "
+                         f"{start:g} to {stop:g} s, which is not settled")
+    return (first + second) / (stop - start)
+
+
+def period_energy(event, event_length, quiet, period):
+    """Energy of one period: an event of event_length, then quiet power for the rest."""
+    event, event_length, quiet, period = _finite_values([event, event_length, quiet, period],
+                                                        "event energy, length, quiet power and period")
+    if event < 0.0 or quiet < 0.0:
+        raise ValueError(f"negative energy {event:g} J or power {quiet:g} W")
+    if not 0.0 < event_length < period:
+        raise ValueError(f"event of {event_length:g} s does not fit in a period of {period:g} s")
+    rest = quiet * (period - event_length)
+    return PeriodEnergy(float(event), float(rest), float(event + rest))
+
+
+# Clocked steps
+
+def clock_steps(rises, opened, cycles):
+    """The clock edge that started a step seen at opened, and the edge cycles periods later.
+
+    rises are the clock's rising edges in order. The step's own edge is the last
+    one at or before opened.
+    """
+    rises = _finite_values(rises, "clock edges")
+    if rises.size and np.any(np.diff(rises) <= 0):
+        raise ValueError("clock edges do not increase")
+    if cycles < 1:
+        raise ValueError(f"cycles must be at least 1, not {cycles}")
+    before = np.flatnonzero(rises <= opened)
+    if before.size == 0:
+        raise ValueError(f"no clock edge at or before {opened:g} s")
+    first = before[-1]
+    if first + cycles >= rises.size:
+        raise ValueError(f"{rises.size - first - 1} clock edges after {rises[first]:g} s, {cycles} are needed")
+    return float(rises[first]), float(rises[first + cycles])
+
+
 # Tuning range and steps
 
 def largest_gap(values, low, high):
@@ -313,6 +375,27 @@ def largest_gap(values, low, high):
     gaps = np.diff(points)
     widest = int(np.argmax(gaps))
     return Gap(float(gaps[widest]), float(points[widest]), float(points[widest + 1]))
+
+
+def unsettled(found, low, high, bits=10):
+    """The codes whose fc may lie in [low, high] and that were not simulated.
+
+    found maps simulated codes to fc. Setting any bit of a code raises fc, so a code whose bits
+    are all set in a simulated code under the band is under it too, and a code that holds every
+    bit of a simulated code over the band is over it. fc need not rise with the code as a number
+    (a coarse carry can lower it).
+    """
+    under, over = [], []
+    for key, fc in found.items():
+        if not math.isfinite(fc) or fc <= 0:
+            raise ValueError(f"code {key} has no fc ({fc})")
+        if fc < low:
+            under.append(key)
+        elif fc > high:
+            over.append(key)
+    return [key for key in range(1 << bits) if key not in found
+            and not any(key & ~other == 0 for other in under)
+            and not any(other & ~key == 0 for other in over)]
 
 
 def steps(values):

@@ -15,6 +15,8 @@ from .measure import gaussian_fit, window  # noqa: E402
 from .waves import read_wrdata  # noqa: E402
 
 SIZE = (8.0, 5.0)
+# a record holds the settling and sequencer phases too, so the plots take a window round the peak
+HALF_SPAN = 2.5e-9
 DPI = 100
 
 
@@ -62,13 +64,16 @@ def main(argv=None):
     parser.add_argument("--out", default="build/plots", help="folder for the PNG files")
     parser.add_argument("--prr", type=float, default=4e6, help="pulse repetition rate in Hz")
     parser.add_argument("--load", type=float, default=50.0, help="load resistance in ohms")
-    parser.add_argument("--start", type=float, help="start of the pulse window in s")
-    parser.add_argument("--stop", type=float, help="end of the pulse window in s")
+    parser.add_argument("--start", type=float, help="start of the pulse window in s (default: 2.5 ns before the peak)")
+    parser.add_argument("--stop", type=float, help="end of the pulse window in s (default: 2.5 ns after the peak)")
     arguments = parser.parse_args(argv)
 
     try:
         waves = read_wrdata(arguments.waves)
-        t, v = window(waves.t, waves[arguments.node], arguments.start, arguments.stop)
+        peak = waves.t[np.argmax(np.abs(waves[arguments.node]))]
+        start = max(waves.t[0], peak - HALF_SPAN) if arguments.start is None else arguments.start
+        stop = min(waves.t[-1], peak + HALF_SPAN) if arguments.stop is None else arguments.stop
+        t, v = window(waves.t, waves[arguments.node], start, stop)
         fit = gaussian_fit(t, v)
         f = harmonics(arguments.prr, 12e9)
         psd = train_psd_dbm_per_mhz(t, v, arguments.load, arguments.prr, f)

@@ -51,7 +51,41 @@ def test_slice_deck_sets_every_bit_of_every_code(tmp_path, monkeypatch):
     assert text.count("alterparam") == 20
 
 
+def test_slice_deck_without_reload_alters_the_lines(tmp_path, monkeypatch):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / key).write_text("")
+        monkeypatch.setenv(key, str(tmp_path / key))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    text = decks.slice_deck([771, 0], share_ns=3.0, tail_ns=1.0, reload=False)
+    assert "alterparam" not in text and "reset" not in text
+    assert ".tran 20p {tfire+1n}" in text and ".param tfire=4.0n" in text
+    first = text[text.index("destroy all"):text.index("SWEEP 771")]
+    assert "alter @vph0[pwl] = [ 0 $&supply 0.5n $&supply 550p 0 ]" in first
+    assert "alter @vph2[pwl] = [ 0 0 0.5n 0 550p 0 ]" in first
+    assert "alter @vpln9[pwl] = [ 0 $&supply 0.5n $&supply 550p $&supply ]" in first
+    assert text.count("alter @") == 80
+
+
 def test_decks_refuse_to_run_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SystemExit):
         decks.includes()
+
+
+def test_pwl_writes_each_point():
+    assert decks.pwl([(0, 0), (5e-9, "{vdd}"), (5.1e-9, 0)]) == "pwl(0 0 5e-09 {vdd} 5.1e-09 0)"
+
+
+@pytest.mark.parametrize("points", [[], [(1e-9, 0), (1e-9, 1)], [(2e-9, 0), (1e-9, 1)], [(-1e-9, 0)]])
+def test_pwl_refuses_times_out_of_order(points):
+    with pytest.raises(ValueError):
+        decks.pwl(points)
+
+
+def test_powered_up_ramps_every_supply_and_holds_reset():
+    lines = decks.powered_up()
+    ramps = [line for line in lines if line.split()[0] in ("vdd", "vhi", "vrefh", "vrefl")]
+    assert len(ramps) == 4
+    assert all(line.split()[3] == "pwl(0" for line in ramps)
+    reset = next(line for line in lines if line.startswith("vrst"))
+    assert f"{decks.RESET_RELEASE:.6g} 0" in reset and decks.RESET_RELEASE > decks.RAMP

@@ -369,6 +369,54 @@ def test_largest_gap_rejects_bad_input():
         measure.largest_gap([6.6], 7.5, 6.5)
 
 
+def test_largest_gap_of_unequal_values_in_either_order():
+    values = [6.52, 6.61, 6.63, 7.01, 7.05, 7.4]
+    assert measure.largest_gap(values, 6.5, 7.5) == pytest.approx((0.38, 6.63, 7.01))
+    assert measure.largest_gap(values[::-1], 6.5, 7.5) == pytest.approx((0.38, 6.63, 7.01))
+
+
+def test_largest_gap_rejects_garbled_values():
+    with pytest.raises(ValueError):
+        measure.largest_gap([6.6, "7.0 GHz"], 6.5, 7.5)
+    with pytest.raises(ValueError, match="infinite"):
+        measure.largest_gap([6.6, math.inf], 6.5, 7.5)
+
+
+def _fc(key):
+    return 5.0 + 1.0 * (key >> 9) + 0.2 * (key >> 4 & 31) + 0.05 * (key & 15)
+
+
+def test_unsettled_is_empty_once_every_code_near_the_band_is_run():
+    every = {key: _fc(key) for key in range(1024)}
+    inside = {key: fc for key, fc in every.items() if 6.5 <= fc <= 8.0}
+    assert measure.unsettled(inside, 6.5, 8.0) != []
+    near = {key: fc for key, fc in every.items() if 6.0 <= fc <= 8.5}
+    assert measure.unsettled(near, 6.5, 8.0) == []
+
+
+def test_unsettled_follows_the_bits_and_not_the_code_value():
+    # code 15 is above code 16 in value terms but holds none of its bits
+    found = {16: 6.4, 1023: 8.1}
+    left = measure.unsettled(found, 6.5, 8.0)
+    assert 15 in left and 0 not in left and 16 not in left
+    assert measure.unsettled({0: 6.4, 1023: 6.45}, 6.5, 8.0) == []
+    assert measure.unsettled({0: 8.2}, 6.5, 8.0) == []
+
+
+def test_unsettled_names_the_missing_code():
+    every = {key: _fc(key) for key in range(1024)}
+    del every[650]
+    assert measure.unsettled(every, 6.5, 8.0) == [650]
+    assert measure.unsettled(every, 9.9, 10.0) == []
+
+
+def test_unsettled_rejects_a_code_without_fc():
+    with pytest.raises(ValueError, match="no fc"):
+        measure.unsettled({52: 0.0}, 6.5, 8.0)
+    with pytest.raises(ValueError, match="no fc"):
+        measure.unsettled({52: math.nan}, 6.5, 8.0)
+
+
 def test_steps_of_a_fine_sweep():
     values = 7000.0 + 20.0 * np.arange(16)
     assert measure.steps(values).size == 15
@@ -424,3 +472,66 @@ def test_half_cycle_widths_need_two_crossings():
         measure.half_cycle_widths(t, t, 0.0, 1e-9)
     with pytest.raises(ValueError):
         measure.half_cycle_widths(t, np.full_like(t, np.nan), 0.0, 1e-9)
+
+
+# Settling and energy per period
+
+def test_residual_against_a_final_value():
+    t = np.array([0.0, 1.0, 2.0])
+    assert measure.residual(t, [0.0, 1.0, 1.2], 1.1, 1.5) == pytest.approx(0.0)
+    assert measure.residual(t, [0.0, 1.0, 1.2], 1.1, 2.0) == pytest.approx(0.1)
+    with pytest.raises(ValueError, match="outside the data"):
+        measure.residual(t, [0.0, 1.0, 1.2], 1.1, 3.0)
+    with pytest.raises(ValueError, match="final value"):
+        measure.residual(t, [0.0, 1.0, 1.2], math.nan, 1.0)
+
+
+def test_quiet_power_of_a_steady_load():
+    t = np.linspace(0.0, 40e-9, 401)
+    # 1.2 V source delivering 1 uA, and a reference absorbing, which counts as zero
+    sources = {"vdd": (1.2, np.full_like(t, -1e-6)), "vrefl": (0.6, np.full_like(t, 2e-6))}
+    assert measure.quiet_power(t, sources, 0.0, 40e-9) == pytest.approx(1.2e-6)
+
+
+def test_quiet_power_refuses_a_window_still_settling():
+    t = np.linspace(0.0, 40e-9, 401)
+    sources = {"vdd": (1.2, -1e-6 * (1.0 + 10.0 * np.exp(-t / 5e-9)))}
+    with pytest.raises(ValueError, match="not settled"):
+        measure.quiet_power(t, sources, 0.0, 40e-9)
+    assert measure.quiet_power(t, sources, 20e-9, 40e-9, tolerance=0.2) > 1.2e-6
+
+
+def test_period_energy_adds_the_quiet_rest():
+    energy = measure.period_energy(10e-12, 50e-9, 2e-6, 250e-9)
+    assert energy.event == pytest.approx(10e-12)
+    assert energy.rest == pytest.approx(0.4e-12)
+    assert energy.total == pytest.approx(10.4e-12)
+
+
+@pytest.mark.parametrize("event, length, quiet, period", [
+    (10e-12, 300e-9, 2e-6, 250e-9),
+    (10e-12, 0.0, 2e-6, 250e-9),
+    (-1e-12, 50e-9, 2e-6, 250e-9),
+    (10e-12, 50e-9, math.nan, 250e-9),
+])
+def test_period_energy_refuses_a_garbled_period(event, length, quiet, period):
+    with pytest.raises(ValueError):
+        measure.period_energy(event, length, quiet, period)
+
+
+def test_clock_steps_counts_from_the_opening_edge():
+    rises = np.arange(10) * 10e-9 + 5e-9
+    start, end = measure.clock_steps(rises, 35.3e-9, 5)
+    assert start == pytest.approx(35e-9)
+    assert end == pytest.approx(85e-9)
+
+
+@pytest.mark.parametrize("rises, opened, cycles, message", [
+    ([5e-9, 15e-9, 25e-9], 2e-9, 1, "no clock edge"),
+    ([5e-9, 15e-9, 25e-9], 16e-9, 5, "are needed"),
+    ([5e-9, 25e-9, 15e-9], 16e-9, 1, "do not increase"),
+    ([5e-9, math.nan], 16e-9, 1, "NaN"),
+])
+def test_clock_steps_refuses_garbled_edges(rises, opened, cycles, message):
+    with pytest.raises(ValueError, match=message):
+        measure.clock_steps(rises, opened, cycles)

@@ -2,22 +2,24 @@
 
 sonedge is an impulse-radio UWB transmitter for 6.5 to 7.5 GHz on IHP SG13G2, built as a hard macro for an energy-harvesting sensor node. A fire edge runs down 32 single-inverter delay units and four end units. Each unit has its own supply node (vddd), which is set before every pulse by charge sharing between its capacitor C0 and a 5-bit coarse and a 4-bit fine bank of cap_cmim units precharged to 1.1 V or 0.6 V. The unit delay δ, and with it fc = 1/(2δ), is therefore set by a 10-bit code, with no buffer and no idle current.
 
-In this kit a unit delay is about one fan-out-of-4 delay, so no node carries a δ-wide impulse. Each unit's router gives a start and a stop step on the unit's own supply. A window leg of unit k conducts from its start step to the stop step of unit k+3, so every combiner output is a window three unit delays wide. Units fall into six phases (k mod 6): the even phases (α) pull the PA drain down and the odd phases (β) pull it up. Each half cycle exists only inside a PA output stack, as the overlap of a Y window (with its amplitude bit) and the inverted X window of the next phase, so the drain toggles once per unit delay. A 4-bit amplitude per unit selects 1, 2, 4 and 8 weight-1 stacks, which shapes the pulse, and an integrated matching network feeds 50 Ω. A SystemVerilog sequencer on the kit's standard cells runs sleep, wake, charge sharing, firing and recharge.
+In this kit a unit delay is about one fan-out-of-4 delay, so no node carries a δ-wide impulse. Each unit's router, on the unit's own supply, gives a rising start step for even and odd units alike, and a step shifter moves it onto VDD: the step pulls down a node precharged while the combiners are disarmed, once per pulse, and an inverter gives the rising step s_k. A window leg of unit k is a static NAND3 of s_k, the shifter node of unit k+3 and the unit's amplitude bit, so it is low for three unit delays. Units fall into six phases (k mod 6), and each combiner ORs the six legs of one phase into a complement window. The even phases (α) pull the PA drain down and the odd phases (β) pull it up. Each half cycle exists only inside a PA output stack, as the overlap of a Y window (with its amplitude bit) and the inverted X window of the next phase, so the drain toggles once per unit delay. A 4-bit amplitude per unit selects 1, 2, 4 and 8 weight-1 stacks, which shapes the pulse, and an integrated matching network feeds 50 Ω. A SystemVerilog sequencer on the kit's standard cells runs sleep, wake, charge sharing, firing and recharge.
 
 ```
  trig,en,clk ─► sequencer ─► line drivers ─► pre_hi/lo[9:0] (true and complement), share, arm, fire, park
                    │ fire
                    ▼
  VREFH,VREFL ─► [slice 0]─►[slice 1]─► … ─►[slice 31]─►[slices 32..35]   slice = unit + router on vddd + C0 + banks
-                 │start,stop │start,stop                                   (end units close the last half cycle)
+                 │start      │start                                        (end units close the last half cycle)
                  ▼           ▼
-      window legs: amp · start_k · stop_(k+3), six per combiner  ──►  30 combiners: X_p and Y_p,b, p = k mod 6
+      step shifters on VDD: s_k rises and its node d_k falls once per pulse
+                 │
+      window legs: NAND3(s_k, d_(k+3), amp), six per combiner  ──►  30 combiners: X_p and Y_p,b, p = k mod 6
                  │ complement windows, three unit delays wide
                  ▼
-      drivers (3 to 6 stages) ─► PA stacks: Y_p,b · not X_(p+1), NMOS for even p, PMOS for odd p ─► MN ─► RFOUT, 50 Ω
+      drivers (3 to 5 stages) ─► PA stacks: Y_p,b · not X_(p+1), NMOS for even p, PMOS for odd p ─► MN ─► RFOUT, 50 Ω
 ```
 
-This is still a first cut. Every block exists as transistors and the whole transmitter runs in ngspice with the sequencer as standard cells, but no pulse reaches RFOUT yet: the window combiners are ratioed against legs whose gates swing only vddd, and at tt their nodes fall only part of the way in some windows. The design failures in doc/ give the causes and what was tried, and `signoff/pending` lists every row and part that is open.
+STATUS
 
 ## Results
 

@@ -14,7 +14,7 @@ The first slice bench drove its measured units almost straight from the bench's 
 
 ## Router pass gate loads its own output
 
-The plan's router gives both polarities from its second stage, with an inverter beside a pass gate. With only two stages, the near-minimum tap drove five leg gates through the pass gate, and the pass-gate output had edges of about 300 ps and stop-step skews up to 400 ps. A cross-coupled pair on the two outputs fought each flip and made the skew worse (50 to 180 ps), so it was removed. The router now has four stages on vddd: the tap, a buffer, the inverter and the pass gate side by side, each loaded only by one output inverter, and two identical output inverters into the legs. The two polarities still do not track each other: the pass gate loses strength faster than the inverter as vddd falls, and it passes rising and falling edges differently. With the pass gate sized for equal start steps at tt and 0.94 V, the `router` bench at tt gives start-step skews (even minus odd) of +39 ps at 0.85 V and +4 ps at 1.1 V for a 0.8/0.4 µm pass gate, and -11 and -19 ps for 1.4/0.7 µm, with stop-step skews up to 60 ps. This is open, and listed.
+The plan's router gives both polarities from its second stage, with an inverter beside a pass gate. With only two stages, the near-minimum tap drove five leg gates through the pass gate, and the pass-gate output had edges of about 300 ps and stop-step skews up to 400 ps. A cross-coupled pair on the two outputs fought each flip and made the skew worse (50 to 180 ps), so it was removed. The router now has four stages on vddd: the tap, a buffer, the inverter and the pass gate side by side, each loaded only by one output inverter, and two identical output inverters. The two polarities still do not track each other: the pass gate loses strength faster than the inverter as vddd falls, and it passes rising and falling edges differently. Since each router output now drives only one step-shifter gate, the stages are small (buffer 0.8/0.35 µm, inverter 0.7/0.3 µm, pass gate 1.2/0.6 µm, outputs 1.2/0.5 µm). The `router` bench at tt gives start-step skews (even minus odd) of +6.8, -10.3 and -15.4 ps at vddd of 0.75, 0.85 and 1.1 V, and a one-off window deck gave -22 ps at ss_hot and +29 ps at ff_cold. This is open, and listed.
 
 ## Combiner restore is ratioed against legs on vddd
 
@@ -22,13 +22,17 @@ The combiner node is pulled down by legs whose gates swing only vddd and is rest
 
 We then tried a restore that nothing fights: each phase's node was lifted only while the X window three phases on was out and the one five phases on was not, so the legs of the phase were already off. It failed at the first windows of the pulse, where the windows of neighbouring phases came out in pairs instead of one unit delay apart, the restore pulses came out shorter than the gates could follow, and nodes that were never restored held their windows open for the rest of the pulse. A four-phase version gave a restore pulse one unit delay wide, which died in the restore gate.
 
-The combiner now has a plain always-on PMOS restore (0.4 µm) against legs of 0.8/3/3 µm. In the `combiner` bench at tt it gives windows, but the node only reaches about 0.5 V during some of them, so the windows are partial. The open problem is that the node must fall far below the detect threshold within a fraction of δ and rise again within 3δ, with 15 fF or more on it and leg currents of about 100 µA. This is listed, and it is the reason no pulse reaches RFOUT yet.
+The first cut of this path then had a plain always-on PMOS restore (0.4 µm) against legs of 0.8/3/3 µm. In the `combiner` bench at tt it gave windows, but the node only reached about 0.5 V during some of them, so the windows were partial and no pulse reached RFOUT.
+
+A third restore, lifted while the X window three phases on was out and the one four phases on was not, failed in a one-off run of the whole window path at tt (36 units on ideal supplies, with the PA and the network). The router outputs took 150 to 250 ps to swing into five leg gates at a vddd of 0.94 V, so a leg was fully on for only about 120 ps, and the node, with the amp devices and inner nodes of the idle legs hanging on it, fell only to 0.5 V. The restore signals also came a detect stage and an inverter after their own windows, which is later than the next leg of the phase. In this kit a shared node cannot be emptied and refilled inside 3δ, because its own latency is about δ.
+
+The window path now uses no node twice in a pulse. Each unit's start step pulls down its own precharged node on VDD once per pulse (the step shifter, `se_shift`), and an inverter gives the rising step s_k. Each leg is a static NAND3 of s_k, the shifter node of unit k+3 and the amp bit, and each combiner is two NAND3 and a NOR2. Every node from the shifter on swings rail to rail with nothing to fight, and each router output drives one 2 µm gate. The unit's NMOS went from 0.5 to 0.8 µm at the same time, because the chain's falling delay was 19 % longer than its rising delay (75 against 63 ps at tt and a vddd of 0.94 V), which alternated the window widths. In a one-off window deck at tt (14 units at a vddd of 0.94 V), the unit delays are 61.9 and 62.9 ps and the combiner outputs are 104 to 106 % of 3δ wide with gaps of 98 %.
 
 ## PA drivers hand over late
 
 The first drivers had four stages on every path. The path that closes the pull-ups (X of an even phase into 15 PMOS closing gates, about 200 µm of gate) was the slowest, about 200 ps at tt, so each pull-up was still on when the next pull-down opened: the stacks overlapped by 39 to 72 ps and the `pa` bench delivered 0.55 pJ at tt and 0.18 pJ at ss_hot. Skewed X chains removed the overlap but stretched the closing gates' off time to 307 ps at tt, so the closing devices reopened too late and the energy fell to 0.011 pJ. Holding a four-stage Y path back with a tiny second stage cut its window to 69 to 150 ps at ss_hot.
 
-Every path now starts at the combiner's complement output and uses balanced tapers, with the stage count chosen for its load: three stages for the PMOS closing gates, four for the NMOS closing gates, five for the NMOS Y gates and six for the PMOS Y gates. The `driver` bench at tt gives gaps of 1.1 ps after a pull-up and 23.6 ps after a pull-down, with no overlap in the `pa` bench, which delivers 0.36 pJ at tt (schematic). The gap after a pull-up is only 0.6 ps at ff_cold in the one-off path bench, and the closing path into the PMOS gates keeps only 144 ps of a 200 ps window at ss_hot.
+Every path now starts at the combiner's complement output and uses tapers whose stage count suits its load: three stages for the PMOS closing gates, four for the NMOS closing gates, five for the NMOS Y gates and four for the PMOS Y gates. With six balanced stages the PMOS Y path reached its gates 24 ps after the NMOS closing path, so every pull-up started 24 ps into its half cycle, the pull-downs won, and the drain sat near 0.1 V for most of the burst (one-off `pulse` run at tt, 0.083 pJ, envelope error 15.1 %). Its four stages now have a heavy second stage, and the `driver` bench at tt gives gaps of 1.3 ps after a pull-up and 8.1 ps after a pull-down. The gap after a pull-up was only 0.6 ps at ff_cold in an earlier one-off path bench, and the closing path into the PMOS gates kept only 144 ps of a 200 ps window at ss_hot.
 
 ## Drain climbs to the supply during the burst
 
@@ -45,3 +49,16 @@ A sweep that set all ten code bits in one `alterparam` line changed only the fir
 ## Nets named like the benches' parameters
 
 Inside the chain, every bank switch and C0 switch saw a floating node in place of the 1.1 V reference and VDD, so vddd settled near 0.37 V and the sleep bench read a power that was far too low. The benches define the parameters vdd, vrefh and vrefl, and ngspice replaced a node of the same name with a new node `{vrefh}` once the subcircuit sat two levels down (the three-slice sweep, one level down, was not affected). The supply and reference nets of every subcircuit are now named vpwr, refhi and reflo.
+
+## Envelope drops after the peak
+
+With the static window path the burst reaches RFOUT at 6.95 GHz, and its rising side follows the Gaussian table, but within about 200 ps after the peak the envelope falls to about half and then decays from a shoulder. The fit error is therefore 15 to 19 % at tt, against 10 %. In one-off runs of the whole window path on ideal unit supplies (the deck behind the combiner note above), the same netlist gave 5.5 % with δ at 80 ps (6.2 GHz) and 16.1 % with δ at 71.6 ps, so the fault grows as the half cycle shortens. Three attempts have not found the cause, each a one-off `pulse` run at tt on the schematic:
+
+| Attempt | Energy (pJ) | Envelope error |
+|---|---|---|
+| PMOS Y driver cut from six to four stages, gap after a pull-down from 24 to 8 ps | 0.209 | 18.8 % |
+| combiner output buffered, so every driver sees a sharp edge | 0.253 | 17.9 % |
+| each pull-down paired with the pull-up after it in the amplitude table | 0.252 | 19.1 % |
+| the paired table with the PMOS stacks cut from 10 to 8 µm | 0.180 | 20.3 % |
+
+The buffered combiner is kept, and the table and the stacks are back as they were. The drain's half cycles, taken between crossings of its mean level, go from near 72 ps at the edges of the burst to pairs such as 113 and 22 ps near the peak, so the next step is to look at the stack currents and the drain's mean level over the burst on the gates of one phase. This is listed with gaussian_pulse in `signoff/pending`.

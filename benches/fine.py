@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sonedge import decks, measure  # noqa: E402
 
 # range 1, coarse code near 7 GHz at typical
-RANGE, COARSE = 1, 16
+RANGE, COARSE = 1, 8
 
 
 def main():

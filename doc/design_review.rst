@@ -75,8 +75,9 @@ Plan review
        not printed yet (``signoff/pending``).
    * - CI takes 1.5 to 2 times the planned CPU time.
      - medium
-     - Block benches use short phases and save only measured nodes; the sweep fills fine codes
-       only in the coarse steps that touch the band.
+     - Block benches use short phases and save only measured nodes; the sweep runs only the codes
+       whose fc can fall in 6.5 to 8.0 GHz, on a shorter deck, and the whole-transmitter benches
+       start powered up instead of from an operating point.
      - ``doc/cpu_time.md``.
 
 Second review

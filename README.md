@@ -19,33 +19,39 @@ In this kit a unit delay is about one fan-out-of-4 delay, so no node carries a �
       drivers (3 to 5 stages) ─► PA stacks: Y_p,b · not X_(p+1), NMOS for even p, PMOS for odd p ─► MN ─► RFOUT, 50 Ω
 ```
 
-STATUS
+This is still a first cut on the schematic. Every block exists as transistors, and the whole transmitter runs in ngspice with the sequencer as standard cells. A Gaussian-shaped burst reaches RFOUT at 6.95 GHz at tt, but it carries only 0.25 pJ and its envelope drops after the peak, so pulse_energy and gaussian_pulse are still missed. The design failures in doc/failures.md give the causes and what was tried, and `signoff/pending` lists every row and part that is open.
+
+![RFOUT at tt](doc/pulse_tt.png)
+
+RFOUT at tt from a `pulse` run on this tree (schematic, code 644), with its best-fit Gaussian envelope.
 
 ## Results
 
-All figures come from the CI run of 2026-12-22 (`make test` on a clean clone, 8 cores), on the schematic with estimated wire loads; nothing is drawn or extracted yet, and the model is not built. "Samples" are fixed-seed mismatch draws.
+The figures come from runs on this tree on 2026-12-22, on the schematic with estimated wire loads; nothing is drawn or extracted yet, and the model is not built. The sweep figures are from `signoff run signoff/sonedge_slice.toml`; the others are from single `signoff sim signoff/sonedge.toml BENCH --corner C` runs, and a blank means that the bench was not run at that corner in this session (CI runs every corner). "Samples" are fixed-seed mismatch draws.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| max_gap | at most 40 MHz | 22.0 | 373.1 | 30.5 | 267.4 | sweep | missed: the slow corners top out at 7.13 and 7.23 GHz |
-| coverage_8g (stretch) | at most 40 MHz | 22.7 | 873.1 | 30.5 | 767.4 | sweep | missed |
-| fine_step_mean | 10 to 40 MHz | 34.0 (mean of 32 samples) | | | | fine | met |
-| fine_step_positive | above 0 MHz | 19.4 (smallest of 32 samples) | | | | fine | met |
-| pulse_energy | at least 1.0 pJ | 0.0000 | 0.0000 | 0.0000 | no figure | pulse | missed: the PA drivers lose the impulses |
+| max_gap | at most 40 MHz | 32.1 | 26.6 | 39.4 | no figure | sweep | open: not drawn; at ss_cold the sweep stopped on a failed operating point |
+| coverage_8g (stretch) | at most 40 MHz | 32.1 | 28.2 | 41.9 | no figure | sweep | missed at ff_cold |
+| fine_step_mean | 10 to 40 MHz | 47.9 (mean of 32 samples) | | | | fine | missed |
+| fine_step_positive | above 0 MHz | 27.7 (smallest of 32 samples) | | | | fine | met |
+| pulse_energy | at least 1.0 pJ | 0.253 | | | | pulse | missed |
 | mask | at least 0.5 pJ | | | | | model | not built |
-| energy_per_pulse | at most 100 pJ | 35.1 | | | | pulse | met |
-| sleep_power | at most 1 µW | 0.092 | | | | sleep | met |
-| wake_time | at most 100 ns | 50.5 | 50.6 | 50.3 | no figure | wake | missed at ss_cold: operating point fails |
-| wake_fc_drift | at most 20 MHz | 7.1 | 6.6 | 5.1 | no figure | wake | missed at ss_cold: operating point fails |
-| gaussian_pulse | at most 10 % | 288 | | | | pulse | missed: no pulse at RFOUT |
-| pulse_corners | at most 1 % | 7.8 (worst of 3 samples) | 18.3 | 6.5 | no figure | pulse | missed: no carrier at RFOUT, so these zero crossings are of the residue |
+| energy_per_pulse | at most 100 pJ | 85.6 | | | | pulse | met |
+| sleep_power | at most 1 µW | 0.206 (a) | | | | sleep | met |
+| wake_time | at most 100 ns | | | | 50.6 (a) | wake | met where run |
+| wake_fc_drift | at most 20 MHz | | | | 23.1 (a) | wake | missed at ss_cold |
+| gaussian_pulse | at most 10 % | 17.9 | | | | pulse | missed |
+| pulse_corners | at most 1 % | 0.78 (no mismatch) | | | | pulse | open: samples and corners |
 | model_agreement | at most 1 % | | | | | model | not built |
 | trim_residual (stretch) | at most 0.5 steps | | | | | model | not built |
-| logic_bench | 0 failures | 0 | | | | logic | met |
-| logic_reset | 0 unknown outputs | 0 | | | | logic | met |
+| logic_bench | 0 failures | 0 (b) | | | | logic | met |
+| logic_reset | 0 unknown outputs | 0 (b) | | | | logic | met |
 | flow rows | slack ≥ 0, no violation | | | | | flow | not built |
 
-Other figures of the same run: the chain alone runs at 6.07 GHz at tt (31/(2(t31 − t0))) for the code that gives 7.01 GHz on the three-slice search bench, and 6.63 GHz at ss_hot and 5.67 GHz at ff_cold. VREFL takes in 20.1 µA on average over one 250 ns period at tt, with peaks of 2.7 mA (`pulse` bench, `vrefl_sink_avg_ua` and `vrefl_sink_peak_ma`). The first edge comes 50.5 ns after en at tt.
+(a) From a one-off run on the powered-up bench made just before the window path changed to step shifters and static legs. (b) From the CI run of the previous commit; the sequencer has not changed since.
+
+Other figures of the `pulse` run at tt: the searched code is 644, where the slice deck gives 6.998 GHz and the chain 6.876 GHz (1.7 % below), with even and odd unit delays of 72.0 and 73.5 ps. The energy drawn per pulse is 83.2 pJ for the pulse event (78 ns from trig to the end of RECHARGE) plus 2.5 pJ of READY power over the rest of the 250 ns period. The first edge comes 53.5 ns after trig.
 
 ## Ports
 
@@ -53,7 +59,7 @@ Other figures of the same run: the chain alone runs at 6.07 GHz at tt (31/(2(t31
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.32 V |
 | VREFH | reference | 1.1 V from the host; benches feed it through 100 Ω |
-| VREFL | reference | 0.6 V from the host; benches feed it through 100 Ω. It must sink current as well as source it, because banks precharged to 1.1 V return their charge to it after each pulse (figures in the results table) |
+| VREFL | reference | 0.6 V from the host; benches feed it through 100 Ω. It must sink current as well as source it, because banks precharged to 1.1 V return their charge to it after each pulse. The `pulse` bench prints `vrefl_sink_avg_ua` and `vrefl_sink_peak_ma` (22 µA on average and 2.3 mA at peak at tt in a one-off run before the window path changed) |
 | RFOUT | output | to the 50 Ω antenna through the matching network and pad |
 | clk | input | 100 MHz from the host, stopped while en is low |
 | rst_n | input | asynchronous reset, active low |

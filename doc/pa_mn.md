@@ -23,20 +23,13 @@ Every path starts at a combiner's complement output and ends at the stack gates,
 | Cell | Path | Stages | Load |
 | --- | --- | --- | --- |
 | se_drive_y_alpha | Y of an even phase, rising at the NMOS Y gates | 5 | 8 NMOS Y gates (dummies pad bits 0 to 2) |
-| se_drive_y_beta | Y of an odd phase, falling at the PMOS Y gates | 6 | 8 PMOS Y gates |
+| se_drive_y_beta | Y of an odd phase, falling at the PMOS Y gates | 4 (a heavy second stage) | 8 PMOS Y gates |
 | se_drive_x_beta | X of an even phase, rising at the PMOS closing gates | 3 | 15 PMOS closing gates |
 | se_drive_x_alpha | X of an odd phase, falling at the NMOS closing gates | 4 | 15 NMOS closing gates |
 
-At the hand-over after a pull-down, the β Y path (which opens the pull-up) must lag the β X path (which closes the pull-down) by a small gap, and after a pull-up the α Y path must lag the α X path in the same way. The sizes were set with a one-off bench that drove each path from a 200 ps window into its real stacks with the drain held at half the supply. Its latencies (input 50 % to gate 50 %) were:
+At the hand-over after a pull-down, the β Y path (which opens the pull-up) must lag the β X path (which closes the pull-down) by a small gap, and after a pull-up the α Y path must lag the α X path in the same way. The `driver` bench drives each path from a 200 ps window into its real stacks with the drain held at half the supply. Its latencies at tt (input 50 % to gate 50 %, schematic, run on this tree on 2026-12-22) are 187.7 ps for α Y, 186.5 ps for β Y, 186.4 ps for α X and 178.4 ps for β X, so the gap after a pull-up is 1.3 ps and the gap after a pull-down 8.1 ps.
 
-| Path | tt (ps) | ss_hot (ps) | ff_cold (ps) |
-| --- | --- | --- | --- |
-| α Y | 190.0 | 266.0 | 127.1 |
-| β Y | 203.8 | 281.3 | 137.2 |
-| α X | 187.3 | 256.3 | 126.5 |
-| β X | 179.8 | 247.1 | 121.6 |
-
-So the gap after a pull-up (α Y minus α X) is 2.7, 9.7 and 0.6 ps and the gap after a pull-down (β Y minus β X) 23.9, 34.2 and 15.6 ps. The α X path keeps only 144 ps of a 200 ps window at ss_hot, because its three stages run at a fan-out near 4.6.
+The β Y path had six balanced stages before and reached its gates 24 ps after the β X path, so every pull-up started late and the drain sat low (see the design failures). An earlier one-off path bench, with the six-stage β Y path, gave gaps after a pull-up of 9.7 ps at ss_hot and 0.6 ps at ff_cold, and showed that the α X path keeps only 144 ps of a 200 ps window at ss_hot, because its three stages run at a fan-out near 4.6. The corners have not been rerun since.
 
 ## Stacks
 

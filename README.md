@@ -19,7 +19,7 @@ In this kit a unit delay is about one fan-out-of-4 delay, so no node carries a �
       drivers (3 to 5 stages) ─► PA stacks: Y_p,b · not X_(p+1), NMOS for even p, PMOS for odd p ─► MN ─► RFOUT, 50 Ω
 ```
 
-This is still a first cut on the schematic. Every block exists as transistors, and the whole transmitter runs in ngspice with the sequencer as standard cells. A Gaussian-shaped burst reaches RFOUT at 6.95 GHz at tt, but it carries only 0.25 pJ and its envelope drops after the peak, so pulse_energy and gaussian_pulse are still missed. The design failures in doc/failures.md give the causes and what was tried, and `signoff/pending` lists every row and part that is open.
+This is still a first cut on the schematic. Every block exists as transistors, and the whole transmitter runs in ngspice with the sequencer as standard cells. A Gaussian-shaped burst reaches RFOUT at 6.95 GHz at tt, but it carries only 0.25 pJ and its envelope drops after the peak, so pulse_energy and gaussian_pulse are still missed. At ff_cold the burst is clean (0.64 pJ, envelope error 6.1 %), while at ss_hot and ss_cold almost nothing reaches RFOUT. The design failures in doc/failures.md give the causes and what was tried, and `signoff/pending` lists every row and part that is open.
 
 ![RFOUT at tt](doc/pulse_tt.png)
 
@@ -27,7 +27,7 @@ RFOUT at tt from a `pulse` run on this tree (schematic, code 644), with its best
 
 ## Results
 
-The figures come from runs on this tree on 2026-12-22, on the schematic with estimated wire loads; nothing is drawn or extracted yet, and the model is not built. The sweep figures are from `signoff run signoff/sonedge_slice.toml`; the others are from single `signoff sim signoff/sonedge.toml BENCH --corner C` runs, and a blank means that the bench was not run at that corner in this session (CI runs every corner). "Samples" are fixed-seed mismatch draws.
+The figures come from runs on this tree on 2026-12-22, on the schematic with estimated wire loads; nothing is drawn or extracted yet, and the model is not built. The pulse figures at ss_hot, ff_cold and ss_cold and the wake and sleep figures are from the `.ci/run` of this tree on a clean clone (commit 9ab2b62, whose netlists are the present ones); the sweep figures are from `signoff run signoff/sonedge_slice.toml`, and the tt pulse and fine figures from `signoff sim` runs, which the clean-clone run reproduced. "Samples" are fixed-seed mismatch draws, and a figure in brackets is printed at a corner where the row is not judged.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -35,21 +35,21 @@ The figures come from runs on this tree on 2026-12-22, on the schematic with est
 | coverage_8g (stretch) | at most 40 MHz | 32.1 | 28.2 | 41.9 | no figure | sweep | missed at ff_cold |
 | fine_step_mean | 10 to 40 MHz | 47.9 (mean of 32 samples) | | | | fine | missed |
 | fine_step_positive | above 0 MHz | 27.7 (smallest of 32 samples) | | | | fine | met |
-| pulse_energy | at least 1.0 pJ | 0.253 | | | | pulse | missed |
+| pulse_energy | at least 1.0 pJ | 0.253 | 0.0003 | 0.643 | 0.0009 | pulse | missed |
 | mask | at least 0.5 pJ | | | | | model | not built |
 | energy_per_pulse | at most 100 pJ | 85.6 | | | | pulse | met |
-| sleep_power | at most 1 µW | 0.206 (a) | | | | sleep | met |
-| wake_time | at most 100 ns | | | | 50.6 (a) | wake | met where run |
-| wake_fc_drift | at most 20 MHz | | | | 23.1 (a) | wake | missed at ss_cold |
-| gaussian_pulse | at most 10 % | 17.9 | | | | pulse | missed |
-| pulse_corners | at most 1 % | 0.78 (no mismatch) | | | | pulse | open: samples and corners |
+| sleep_power | at most 1 µW | 0.195 | | | | sleep | met |
+| wake_time | at most 100 ns | 50.5 | 50.6 | 50.3 | 50.6 | wake | met |
+| wake_fc_drift | at most 20 MHz | 1.1 | 6.9 | 1.9 | 4.0 | wake | met |
+| gaussian_pulse | at most 10 % | 17.9 | (31.8) | (6.1) | (28.0) | pulse | missed at tt, the corner it is judged at |
+| pulse_corners | at most 1 % | 0.78 without mismatch; 1.4 to 4.7 in the samples | 4.7; 12.5 and 13.3 in two samples, no carrier in the third | 0.17 without mismatch | 6.8 without mismatch | pulse | missed |
 | model_agreement | at most 1 % | | | | | model | not built |
 | trim_residual (stretch) | at most 0.5 steps | | | | | model | not built |
 | logic_bench | 0 failures | 0 (b) | | | | logic | met |
 | logic_reset | 0 unknown outputs | 0 (b) | | | | logic | met |
 | flow rows | slack ≥ 0, no violation | | | | | flow | not built |
 
-(a) From a one-off run on the powered-up bench made just before the window path changed to step shifters and static legs. (b) From the CI run of the previous commit; the sequencer has not changed since.
+(b) From the CI run of the previous commit; the sequencer has not changed since.
 
 Other figures of the `pulse` run at tt: the searched code is 644, where the slice deck gives 6.998 GHz and the chain 6.876 GHz (1.7 % below), with even and odd unit delays of 72.0 and 73.5 ps. The energy drawn per pulse is 83.2 pJ for the pulse event (78 ns from trig to the end of RECHARGE) plus 2.5 pJ of READY power over the rest of the 250 ns period. The first edge comes 53.5 ns after trig.
 

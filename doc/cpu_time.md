@@ -11,4 +11,4 @@ Each figure is the CPU time of one run at the corner named, taken from single ru
 | sleep | 1 | 2.3 min | the whole transmitter in power-down, measured in its third microsecond |
 | logic | 1 | under 1 s | the sequencer's two Icarus benches |
 
-The sweep figures at tt, ss_hot and ff_cold and the wake and sleep figures were taken before the unit and the window path changed, and the ss_cold sweep is the one of `signoff run signoff/sonedge_slice.toml` on this tree, which stopped on a failed operating point after 62 minutes. The CI run of the previous commit took 78 minutes on 8 cores. The spec checks add up to about 430 CPU minutes now, which cannot fit in 45 minutes on 8 cores. The ones to shorten are the ss_cold sweep (its operating point must converge first, then the deck needs fewer lead-in slices or a coarser pass outside the band), the wake bench (the five pulses can be 70 ns apart from a shorter settle, and the search can run inside the same session), and the pulse bench, whose three mismatch samples at each corner repeat the search on a separate deck.
+The sweep figures at tt, ss_hot and ff_cold and the wake and sleep figures were taken before the unit and the window path changed, and the ss_cold sweep is the one of `signoff run signoff/sonedge_slice.toml` on this tree, which stopped on a failed operating point after 62 minutes. The `.ci/run` of this tree on a clean clone (commit 9ab2b62) took about 85 minutes on 8 cores: 76 minutes in the spec check of `signoff/sonedge.toml` and 83 minutes in that of `signoff/sonedge_slice.toml`, which ran beside it and ended with the ss_cold sweep. The spec checks add up to about 430 CPU minutes now, which cannot fit in 45 minutes on 8 cores. The ones to shorten are the ss_cold sweep (its operating point must converge first, then the deck needs fewer lead-in slices or a coarser pass outside the band), the wake bench (the five pulses can be 70 ns apart from a shorter settle, and the search can run inside the same session), and the pulse bench, whose three mismatch samples at each corner repeat the search on a separate deck.

@@ -348,6 +348,22 @@ def combiner_bench():
                               f"let skew_xy{phase}_ps = (ys{phase} - xs{phase})*1e12",
                               f"print skew_xy{phase}_ps",
                               "end"]
+            # every leg slot of phase 0 from its own unit's edge; a slot whose window comes early shifts the
+            # carrier's phase for a whole window, which shows as a notch in the envelope
+            for name in ("x0", "y0_3"):
+                lines += [f"let slot_{name} = vector({LEGS})", "let slot_ok = 1"]
+                for slot in range(LEGS):
+                    lines += ["let tu = 0", "let tw = 0",
+                              f"meas tran tu when v(o{6 * slot})=v(half) fall=1",
+                              f"meas tran tw when v(wn_{name})=v(mid) fall={slot + 1}",
+                              f"if tw > tu and tu > 0",
+                              f"let slot_{name}[{slot}] = (tw - tu)*1e12",
+                              f"let latency_{name}_slot{slot}_ps = slot_{name}[{slot}]",
+                              f"print latency_{name}_slot{slot}_ps",
+                              "else", "let slot_ok = 0", "end"]
+                lines += ["if slot_ok > 0",
+                          f"let slot_spread_{name}_ps = vecmax(slot_{name}) - vecmin(slot_{name})",
+                          f"print slot_spread_{name}_ps", "end"]
         else:
             # the first run's vectors stay in its own plot, tran1
             lines += ["let amp_shift_even_ps = start_even_odd_ps - tran1.start_even_even_ps",

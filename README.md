@@ -19,15 +19,15 @@ In this kit a unit delay is about one fan-out-of-4 delay, so no node carries a �
       drivers (3 to 5 stages) ─► PA stacks: Y_p,b · not X_(p+1), NMOS for even p, PMOS for odd p ─► MN ─► RFOUT, 50 Ω
 ```
 
-This is still a first cut on the schematic. Every block exists as transistors, and the whole transmitter runs in ngspice with the sequencer as standard cells. A Gaussian-shaped burst reaches RFOUT at 6.95 GHz at tt, but it carries only 0.25 pJ and its envelope drops after the peak, so pulse_energy and gaussian_pulse are still missed. At ff_cold the burst is clean (0.64 pJ, envelope error 6.1 %), while at ss_hot and ss_cold almost nothing reaches RFOUT. The design failures in doc/failures.md give the causes and what was tried, and `signoff/pending` lists every row and part that is open.
+This is still a first cut on the schematic. Every block exists as transistors, and the whole transmitter runs in ngspice with the sequencer as standard cells. At tt a Gaussian-shaped burst reaches RFOUT at 6.94 GHz with an envelope error of 3.0 %, so gaussian_pulse is met, but it carries only 0.40 pJ against the 1.0 pJ of pulse_energy. Before the combiners were made symmetric the burst was clean at ff_cold, while at ss_hot and ss_cold almost nothing reached RFOUT; those corners have not been rerun by hand since. The design failures in doc/failures.md give the causes and what was tried, and `signoff/pending` lists every row and part that is open.
 
 ![RFOUT at tt](doc/pulse_tt.png)
 
-RFOUT at tt from a `pulse` run on this tree (schematic, code 644), with its best-fit Gaussian envelope.
+RFOUT at tt from a `pulse` run on this tree (`signoff sim signoff/sonedge.toml pulse --corner tt --samples 0`, schematic, code 644), with its best-fit Gaussian envelope.
 
 ## Results
 
-The figures come from runs on this tree on 2026-12-22, on the schematic with estimated wire loads; nothing is drawn or extracted yet, and the model is not built. The pulse figures at ss_hot, ff_cold and ss_cold and the wake and sleep figures are from the `.ci/run` of this tree on a clean clone (commit 9ab2b62, whose netlists are the present ones); the sweep figures are from `signoff run signoff/sonedge_slice.toml`, and the tt pulse and fine figures from `signoff sim` runs, which the clean-clone run reproduced. "Samples" are fixed-seed mismatch draws, and a figure in brackets is printed at a corner where the row is not judged.
+The figures come from runs on this tree on 2026-12-22, on the schematic with estimated wire loads; nothing is drawn or extracted yet, and the model is not built. The tt pulse figures are from a `signoff sim` run with the present symmetric combiners. The pulse figures at ss_hot, ff_cold and ss_cold and the wake and sleep figures are from the `.ci/run` of commit 9ab2b62 on a clean clone, which had the earlier combiners (NAND3 and NOR2 with one input order), so the pulse and wake figures in those columns are older than the netlist. The sweep and fine figures do not involve the combiners; they are from `signoff run signoff/sonedge_slice.toml` and `signoff sim` runs, which that clean-clone run reproduced. "Samples" are fixed-seed mismatch draws, and a figure in brackets is printed at a corner where the row is not judged.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -35,14 +35,14 @@ The figures come from runs on this tree on 2026-12-22, on the schematic with est
 | coverage_8g (stretch) | at most 40 MHz | 32.1 | 28.2 | 41.9 | no figure | sweep | missed at ff_cold |
 | fine_step_mean | 10 to 40 MHz | 47.9 (mean of 32 samples) | | | | fine | missed |
 | fine_step_positive | above 0 MHz | 27.7 (smallest of 32 samples) | | | | fine | met |
-| pulse_energy | at least 1.0 pJ | 0.253 | 0.0003 | 0.643 | 0.0009 | pulse | missed |
+| pulse_energy | at least 1.0 pJ | 0.405 | 0.0003 (c) | 0.643 (c) | 0.0009 (c) | pulse | missed |
 | mask | at least 0.5 pJ | | | | | model | not built |
-| energy_per_pulse | at most 100 pJ | 85.6 | | | | pulse | met |
+| energy_per_pulse | at most 100 pJ | 85.9 | | | | pulse | met |
 | sleep_power | at most 1 µW | 0.195 | | | | sleep | met |
 | wake_time | at most 100 ns | 50.5 | 50.6 | 50.3 | 50.6 | wake | met |
 | wake_fc_drift | at most 20 MHz | 1.1 | 6.9 | 1.9 | 4.0 | wake | met |
-| gaussian_pulse | at most 10 % | 17.9 | (31.8) | (6.1) | (28.0) | pulse | missed at tt, the corner it is judged at |
-| pulse_corners | at most 1 % | 0.78 without mismatch; 1.4 to 4.7 in the samples | 4.7; 12.5 and 13.3 in two samples, no carrier in the third | 0.17 without mismatch | 6.8 without mismatch | pulse | missed |
+| gaussian_pulse | at most 10 % | 3.0 | (31.8) (c) | (6.1) (c) | (28.0) (c) | pulse | met at tt, the corner it is judged at |
+| pulse_corners | at most 1 % | 0.87 without mismatch; 1.4 to 4.7 in the samples (c) | 4.7; 12.5 and 13.3 in two samples, no carrier in the third (c) | 0.17 without mismatch (c) | 6.8 without mismatch (c) | pulse | missed |
 | model_agreement | at most 1 % | | | | | model | not built |
 | trim_residual (stretch) | at most 0.5 steps | | | | | model | not built |
 | logic_bench | 0 failures | 0 (b) | | | | logic | met |
@@ -50,8 +50,9 @@ The figures come from runs on this tree on 2026-12-22, on the schematic with est
 | flow rows | slack ≥ 0, no violation | | | | | flow | not built |
 
 (b) From the CI run of the previous commit; the sequencer has not changed since.
+(c) With the earlier combiners, from the clean-clone run of 9ab2b62.
 
-Other figures of the `pulse` run at tt: the searched code is 644, where the slice deck gives 6.998 GHz and the chain 6.876 GHz (1.7 % below), with even and odd unit delays of 72.0 and 73.5 ps. The energy drawn per pulse is 83.2 pJ for the pulse event (78 ns from trig to the end of RECHARGE) plus 2.5 pJ of READY power over the rest of the 250 ns period. The first edge comes 53.5 ns after trig.
+Other figures of the `pulse` run at tt: the searched code is 644, where the slice deck gives 6.998 GHz and the chain 6.877 GHz (1.7 % below), with even and odd unit delays of 72.0 and 73.5 ps. The energy drawn per pulse is 83.4 pJ for the pulse event (78 ns from trig to the end of RECHARGE) plus 2.5 pJ of READY power over the rest of the 250 ns period. The drain's half cycles alternate between about 110 and 30 ps near the peak of the burst, which is the main loss of pulse energy still open. The first edge comes 53.5 ns after trig.
 
 ## Ports
 

@@ -61,4 +61,8 @@ With the static window path the burst reaches RFOUT at 6.95 GHz, and its rising 
 | each pull-down paired with the pull-up after it in the amplitude table | 0.252 | 19.1 % |
 | the paired table with the PMOS stacks cut from 10 to 8 µm | 0.180 | 20.3 % |
 
-The buffered combiner is kept, and the table and the stacks are back as they were. The drain's half cycles, taken between crossings of its mean level, go from near 72 ps at the edges of the burst to pairs such as 113 and 22 ps near the peak, so the next step is to look at the stack currents and the drain's mean level over the burst on the gates of one phase. This is listed with gaussian_pulse in `signoff/pending`.
+The buffered combiner is kept, and the table and the stacks are back as they were.
+
+The cause was the combiner's input order. In a static NAND3 the input next to the output switches sooner than the one at the foot, because the inner nodes below it are already empty, and the NOR2's two PMOS have the same effect. Every window of a phase therefore came out with its own latency. On ideal unit supplies with all amplitudes at 15 (one-off run at tt, δ = 63 ps), the combiner outputs of the six slots of phase 0 started 686, 689, 695, 668, 676 and 682 ps after their units, and every phase showed the same pattern. The 27 ps jump at the fourth slot moves the carrier's phase by about 80 degrees for a whole window, and the envelope at RFOUT dropped from 230 to 69 mV and recovered, at the same place in every pulse whatever the table. A shorter δ makes the same jump a larger part of a half cycle, which is why the fault grew with fc.
+
+Each NAND3 is now three stacks of 0.2 µm with the inputs rotated, so every leg takes each place once, and the NOR2 has both PMOS orders. The total gate load and pull-down strength are those of the old single stacks. In the same deck the slots then started within 1 ps of each other (683 to 684 ps), the flat table gave a flat envelope, and the Gaussian table gave a fit error of 4.4 % and 0.33 pJ (against 23 % and 0.20 pJ before). A first try with 0.3 µm stacks made the windows 0.6 to 0.8 of 3δ, lost the first window of phase 1, and nearly stopped the drain, because the extra inner nodes slowed the opening edge. The `combiner` bench now prints the latency of every slot of phase 0 and their spread.

@@ -276,10 +276,11 @@ def wake():
 
 
 def sleep():
-    # power-down throughout with the clock stopped; nothing switches, so the print step is long
+    # power-down throughout with the clock stopped. A 5 ns print step stopped the power-up ramp at tt
+    # with "timestep too small" at refhi once the combiners grew, so it is 1 ns as in the other benches.
     stop = SLEEP_FROM + SLEEP_WINDOW
     saves = [*SUPPLIES, *settle_nodes(SLEEP_CODE)]
-    waves = simulate(SLEEP_CODE, decks.GAUSSIAN, [], stop, saves, "sleep", step="5n", awake=False)
+    waves = simulate(SLEEP_CODE, decks.GAUSSIAN, [], stop, saves, "sleep", step="1n", awake=False)
     check_settled(waves, SLEEP_CODE, SLEEP_FROM)
     try:
         power = measure.quiet_power(waves.t, supply_sources(waves), SLEEP_FROM, stop, tolerance=0.02)

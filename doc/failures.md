@@ -66,3 +66,7 @@ The buffered combiner is kept, and the table and the stacks are back as they wer
 The cause was the combiner's input order. In a static NAND3 the input next to the output switches sooner than the one at the foot, because the inner nodes below it are already empty, and the NOR2's two PMOS have the same effect. Every window of a phase therefore came out with its own latency. On ideal unit supplies with all amplitudes at 15 (one-off run at tt, δ = 63 ps), the combiner outputs of the six slots of phase 0 started 686, 689, 695, 668, 676 and 682 ps after their units, and every phase showed the same pattern. The 27 ps jump at the fourth slot moves the carrier's phase by about 80 degrees for a whole window, and the envelope at RFOUT dropped from 230 to 69 mV and recovered, at the same place in every pulse whatever the table. A shorter δ makes the same jump a larger part of a half cycle, which is why the fault grew with fc.
 
 Each NAND3 is now three stacks of 0.2 µm with the inputs rotated, so every leg takes each place once, and the NOR2 has both PMOS orders. The total gate load and pull-down strength are those of the old single stacks. In the same deck the slots then started within 1 ps of each other (683 to 684 ps), the flat table gave a flat envelope, and the Gaussian table gave a fit error of 4.4 % and 0.33 pJ (against 23 % and 0.20 pJ before). A first try with 0.3 µm stacks made the windows 0.6 to 0.8 of 3δ, lost the first window of phase 1, and nearly stopped the drain, because the extra inner nodes slowed the opening edge. The `combiner` bench now prints the latency of every slot of phase 0 and their spread.
+
+## Power-down bench stopped in the power-up ramp
+
+With the rotated combiner stacks, the `sleep` bench at tt stopped 7.7 ns into its power-up ramp with "timestep too small" at refhi, in the clean-clone CI run of that netlist. It used a 5 ns print step, which also bounds ngspice's largest time step, while the `pulse` and `wake` benches use 1 ns and passed the same ramp at every corner. With 1 ns the `sleep` bench at tt runs through and gives 0.193 µW (`signoff sim signoff/sonedge.toml sleep --corner tt`, 11.6 min).

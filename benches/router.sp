@@ -2,7 +2,9 @@
 .include ../circuits/se_unit.spice
 .include ../circuits/se_router.spice
 .include ../circuits/se_shift.spice
-.param vddd=0.75
+* three supplies a corner around the 7.0 GHz code, from about 5.9 to 8.2 GHz (ss_cold takes the ss_hot values)
+.param point=0
+.param vddd={(vdd > 1.3 ? 0.77 : (vdd < 1.17 ? 0.91 : 0.83)) + 0.04*point}
 
 vdd vdd 0 {vdd}
 vsup sup 0 {vddd}
@@ -87,7 +89,7 @@ xstop6 same6 vd6 vdd 0 load_stop
 
 .control
 save v(o3) v(o4) v(o5) v(o6) v(same4) v(opp4) v(same5) v(opp5) v(half)
-tran 1p 5n
+tran 1p 1.8n
 meas tran tk when v(o4)=v(half) fall=1
 meas tran tk1 when v(o5)=v(half) rise=1
 meas tran tk2 when v(o6)=v(half) fall=1
@@ -95,24 +97,21 @@ meas tran start_even when v(opp4)=v(half) rise=1
 meas tran stop_even when v(same4)=v(half) fall=1
 meas tran start_odd when v(same5)=v(half) rise=1
 meas tran stop_odd when v(opp5)=v(half) fall=1
-let delta_075_ps = (tk2 - tk) / 2 * 1e12
-let start_even_075_ps = (start_even - tk) * 1e12
-let start_odd_075_ps = (start_odd - tk1) * 1e12
-let start_skew_075_ps = start_even_075_ps - start_odd_075_ps
-let stop_even_075_ps = (stop_even - tk) * 1e12
-let stop_odd_075_ps = (stop_odd - tk1) * 1e12
-let stop_skew_075_ps = stop_even_075_ps - stop_odd_075_ps
-print delta_075_ps
-print start_even_075_ps
-print start_odd_075_ps
-print start_skew_075_ps
-print stop_even_075_ps
-print stop_odd_075_ps
-print stop_skew_075_ps
+let vddd_low_v = 2*v(half)[0]
+let delta_low_ps = (tk2 - tk) / 2 * 1e12
+let start_even_low_ps = (start_even - tk) * 1e12
+let start_odd_low_ps = (start_odd - tk1) * 1e12
+let start_skew_low_ps = start_even_low_ps - start_odd_low_ps
+let stop_even_low_ps = (stop_even - tk) * 1e12
+let stop_odd_low_ps = (stop_odd - tk1) * 1e12
+let stop_skew_low_ps = stop_even_low_ps - stop_odd_low_ps
+print vddd_low_v delta_low_ps
+print start_even_low_ps start_odd_low_ps start_skew_low_ps
+print stop_even_low_ps stop_odd_low_ps stop_skew_low_ps
 
-alterparam vddd=0.85
+alterparam point=1
 reset
-tran 1p 2n
+tran 1p 1.8n
 meas tran tk when v(o4)=v(half) fall=1
 meas tran tk1 when v(o5)=v(half) rise=1
 meas tran tk2 when v(o6)=v(half) fall=1
@@ -120,24 +119,21 @@ meas tran start_even when v(opp4)=v(half) rise=1
 meas tran stop_even when v(same4)=v(half) fall=1
 meas tran start_odd when v(same5)=v(half) rise=1
 meas tran stop_odd when v(opp5)=v(half) fall=1
-let delta_085_ps = (tk2 - tk) / 2 * 1e12
-let start_even_085_ps = (start_even - tk) * 1e12
-let start_odd_085_ps = (start_odd - tk1) * 1e12
-let start_skew_085_ps = start_even_085_ps - start_odd_085_ps
-let stop_even_085_ps = (stop_even - tk) * 1e12
-let stop_odd_085_ps = (stop_odd - tk1) * 1e12
-let stop_skew_085_ps = stop_even_085_ps - stop_odd_085_ps
-print delta_085_ps
-print start_even_085_ps
-print start_odd_085_ps
-print start_skew_085_ps
-print stop_even_085_ps
-print stop_odd_085_ps
-print stop_skew_085_ps
+let vddd_mid_v = 2*v(half)[0]
+let delta_mid_ps = (tk2 - tk) / 2 * 1e12
+let start_even_mid_ps = (start_even - tk) * 1e12
+let start_odd_mid_ps = (start_odd - tk1) * 1e12
+let start_skew_mid_ps = start_even_mid_ps - start_odd_mid_ps
+let stop_even_mid_ps = (stop_even - tk) * 1e12
+let stop_odd_mid_ps = (stop_odd - tk1) * 1e12
+let stop_skew_mid_ps = stop_even_mid_ps - stop_odd_mid_ps
+print vddd_mid_v delta_mid_ps
+print start_even_mid_ps start_odd_mid_ps start_skew_mid_ps
+print stop_even_mid_ps stop_odd_mid_ps stop_skew_mid_ps
 
-alterparam vddd=1.1
+alterparam point=2
 reset
-tran 1p 1.2n
+tran 1p 1.8n
 meas tran tk when v(o4)=v(half) fall=1
 meas tran tk1 when v(o5)=v(half) rise=1
 meas tran tk2 when v(o6)=v(half) fall=1
@@ -145,20 +141,16 @@ meas tran start_even when v(opp4)=v(half) rise=1
 meas tran stop_even when v(same4)=v(half) fall=1
 meas tran start_odd when v(same5)=v(half) rise=1
 meas tran stop_odd when v(opp5)=v(half) fall=1
-let delta_110_ps = (tk2 - tk) / 2 * 1e12
-let start_even_110_ps = (start_even - tk) * 1e12
-let start_odd_110_ps = (start_odd - tk1) * 1e12
-let start_skew_110_ps = start_even_110_ps - start_odd_110_ps
-let stop_even_110_ps = (stop_even - tk) * 1e12
-let stop_odd_110_ps = (stop_odd - tk1) * 1e12
-let stop_skew_110_ps = stop_even_110_ps - stop_odd_110_ps
-print delta_110_ps
-print start_even_110_ps
-print start_odd_110_ps
-print start_skew_110_ps
-print stop_even_110_ps
-print stop_odd_110_ps
-print stop_skew_110_ps
-
+let vddd_high_v = 2*v(half)[0]
+let delta_high_ps = (tk2 - tk) / 2 * 1e12
+let start_even_high_ps = (start_even - tk) * 1e12
+let start_odd_high_ps = (start_odd - tk1) * 1e12
+let start_skew_high_ps = start_even_high_ps - start_odd_high_ps
+let stop_even_high_ps = (stop_even - tk) * 1e12
+let stop_odd_high_ps = (stop_odd - tk1) * 1e12
+let stop_skew_high_ps = stop_even_high_ps - stop_odd_high_ps
+print vddd_high_v delta_high_ps
+print start_even_high_ps start_odd_high_ps start_skew_high_ps
+print stop_even_high_ps stop_odd_high_ps stop_skew_high_ps
 .endc
 .end

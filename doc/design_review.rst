@@ -38,8 +38,8 @@ Plan review
        of the window.
      - high
      - C0 of about 0.73 pF (``se_c0``), precharged to vrefh or vrefl by the range bit code[9].
-     - ``sweep`` covers both ranges. The printed vddd dip at ss_hot and ff_cold is not built yet
-       (``signoff/pending``).
+     - ``sweep`` covers both ranges. The ``pulse`` bench prints every unit's supply droop over its
+       own firing at every corner (``vddd_dip_max_mv``, 19.4 mV at tt).
    * - Three transmission gates add about 1 fF to each fine bit node, so the 7 to 8 fine step goes
        negative.
      - high
@@ -63,11 +63,11 @@ Plan review
      - No node is used twice in a pulse. Each unit's start step pulls its own precharged shifter
        node once, and the legs and combiners are static gates on VDD, so a window ends only when
        the shifter node of unit k+3 falls. The PA drivers set the break-before-make gap. This
-       departs from the reviewed plan's feedback combiner (``doc/failures.md``) and has not been
-       reviewed yet (``signoff/pending``).
-     - ``combiner`` bench (window width at the output, tt, ss_hot and ff_cold); ``driver`` and
-       ``pa`` benches print the overlap of the pull-down and pull-up stacks. Counting windows per
-       combiner output in the whole transmitter is not built yet (``signoff/pending``).
+       departs from the reviewed plan's feedback combiner (``doc/failures.md``), and the review of
+       the window path below covers it.
+     - ``combiner`` bench (windows on every one of the 30 outputs, window widths, and the overlap
+       of pull-down and pull-up windows, at tt, ss_hot and ff_cold); ``driver`` and ``pa`` benches
+       print the overlap of the pull-down and pull-up stacks.
    * - The sequencer draws about 19 pJ per pulse with a free-running FSM clock.
      - medium
      - The FSM clock is gated outside SHARE to RECHARGE.
@@ -130,17 +130,17 @@ README's results and the row in ``signoff/pending``.
        edge and an odd unit's two stages after, so α half cycles grow to about 145 ps and β half
        cycles vanish.
      - high
-     - ``se_router`` gives both polarities from its second stage, an inverter beside a pass gate,
-       and every start and stop comes from that stage.
+     - ``se_router`` gives both polarities from one stage, an inverter beside a pass gate, after
+       the tap and two buffers, and every start and stop comes from that stage.
      - ``router`` bench (even and odd start and stop steps after t_k, three vddd values, tt,
        ss_hot and ff_cold); ``pulse`` bench prints every drain half cycle.
    * - α stacks need Y true and β stacks need Y inverted; one extra inverter on one side makes
        half cycles of about 105 and 17 ps.
      - high
      - Every path starts at the combiner's complement output, so no combiner needs two matched
-       outputs. The drivers take three to five stages, chosen so that each path reaches its gates at
-       the latency the hand-over needs; this departs from equal stage counts and has not been
-       reviewed yet (``signoff/pending``).
+       outputs. The drivers take five to seven stages, set so that each path reaches its gates at
+       the latency the hand-over needs; this departs from equal stage counts, and the review of the
+       window path below covers it.
      - ``driver`` bench (latency of each path, both hand-over gaps, window widths).
    * - Unit 31's pull-up is closed by X_2, whose next leg would be an end unit with no legs, so
        the last half cycle lasts 3δ; routers 0 to 2 and 32 to 34 carry fewer leg gates.
@@ -165,10 +165,83 @@ README's results and the row in ``signoff/pending``.
        short (7.01 GHz against 6.07 GHz in the chain at the same vddd).
      - high
      - ``sonedge.decks.slice_deck`` drives the measured pair through three lead-in slices at the
-       same code and loads it with a sixth slice and a dummy unit.
+       same code and loads it with a sixth slice and a dummy unit. Part of the remaining gap was
+       the whole-transmitter run's time step (``doc/failures.md``); with it bounded over the burst,
+       the chain from unit 1 ran 0.09 % above the slice deck at tt.
      - ``pulse`` bench prints ``chain_slice_error_pct``; ``sweep`` and ``fine`` use the same deck.
    * - A code search on a separate deck has its own mismatch draws, so pulse_corners can never
        hold with samples.
      - high
-     - Not fixed yet: the search still runs on a separate slice deck.
-     - ``pulse_corners`` in ``signoff/pending``.
+     - The ``pulse`` bench now searches inside the transmitter's own session: each trial is a whole
+       pulse at one code, set with alterparam and reset, and the next code comes from that
+       pulse's chain fc. A slice deck gives only the starting code and the slope.
+     - ``pulse_corners`` with three samples at every corner; the bench prints each trial's code
+       and chain fc.
+
+Review of the window path as built
+----------------------------------
+
+The window path departs from the plan's feedback combiners (``doc/impulse_path.md``), so it was
+reviewed once more by one reviewer who had only the specification, the plan and that document. The
+review worked by reading, with delays from the kit's standard-cell Liberty tables and currents from
+its model files; nothing was simulated. Each finding below was checked against the netlists, and
+where a bench already measures the case its figure is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - In RECHARGE arm fell half a cycle before fire, so every shifter's precharge device fought its
+       pull-down, which the start step still held on, until the return edge arrived. The reviewer
+       put it at 11 to 20 pJ per pulse; the VDD energy over those 6 ns was 13.9 pJ at tt in the
+       clean-clone run of 00e83b8.
+     - high
+     - arm now stays high through the first RECHARGE step, so fire falls first and each shifter
+       is released by its own falling start step before the precharge opens. A PMOS gated by the
+       start step, as proposed, cannot turn off: the step swings only to vddd (0.65 V at ff_cold)
+       against a 1.32 V VDD.
+     - ``logic`` bench (fire falls half a cycle before arm); ``pulse`` bench at tt, where VDD
+       gave 0.34 pJ over those 4 ns. When arm then falls, every shifter node is precharged at once
+       and the legs race, which drew 16.7 pJ within 2 ns; that is open (``signoff/pending``).
+   * - The X drivers carry 15 closing gates and the Y drivers only 2^b stacks, so X is the slowest
+       path and a pull-down opens 37 to 124 ps before the pull-up before it closes.
+     - high
+     - Every Y driver already sees eight stack gates (the rest are dummy stacks). The drivers were
+       retuned to equal latency: α and β within 1.7 ps, both hand-over gaps 1.6 to 9.5 ps, at tt,
+       ss_hot and ff_cold.
+     - ``driver`` bench at tt, ss_hot and ff_cold.
+   * - The leg window runs from s_k, one shifter inverter after d_k, to d_(k+3) itself, so it is
+       3δ less one inverter delay, and the stacks of the leg and the combiner change its width
+       by amounts that do not track δ.
+     - high
+     - Open. The X windows at the combiner output are 95 to 97 % of 3δ at tt and 89.5 to 93 % at
+       ss_hot (``combiner`` bench); a stop with the start's delay is being sized.
+     - ``combiner`` bench, window widths at tt, ss_hot and ff_cold.
+   * - The chain is about 1 mm long and a combiner's six legs span most of it; unmatched routes
+       would skew the latency along the chain by about 1.5 ps a unit and move RFOUT's fc by about
+       2 % from the chain's.
+     - high
+     - Open until the chain is drawn: the estimated wire loads are the same for every unit. The
+       routes from the shifters to the combiners must be length-matched.
+     - ``pulse`` bench (chain fc beside RFOUT fc); listed in ``signoff/pending``.
+   * - Per-edge mismatch in the routers and shifters at ff_cold scatters energy into a floor and
+       lines at fc ± fc/3 that the mask can see, and the model carries only unit-delay draws.
+     - medium
+     - Open: the model and its spectrum are not built.
+     - ``mask`` row, in ``signoff/pending``.
+   * - Even and odd start steps come from a PMOS-driven rise and a pass-gate fall, whose ratio
+       shifts by 18 % between ss_hot and ff_cold, about 9 ps against 3 ps.
+     - medium
+     - The router now has two buffers before its split, sized so that the start steps of even and
+       odd units stay within 2.7 ps over the band at tt, ss_hot and ff_cold. The stop steps, which
+       now drive only dummy gates, are 72 to 89 ps apart.
+     - ``router`` bench at tt, ss_hot and ff_cold.
+   * - park holds the drain at VSS, so unit 0's pull-down moves nothing, and the pulse ends high
+       after unit 31, which gives park a second step in RECHARGE.
+     - low
+     - Not changed: unit 0 and unit 31 carry amplitude 1 in the Gaussian table.
+     - ``pulse`` bench, drain half cycles.

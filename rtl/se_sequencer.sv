@@ -82,7 +82,9 @@ module se_sequencer (
     else        state <= {~state[0], state[2:1]};
 
   // These decodes are glitch-free because the Johnson code changes one bit per step.
-  assign arm  = state[2] & state[0];
+  // arm holds through the first RECHARGE step, so fire falls half a cycle before arm and
+  // the return edge has released every step shifter before its precharge opens.
+  assign arm  = state[0] & (state[2] | state[1]);
   assign park = ~arm;
 
   // half-cycle steps
@@ -92,7 +94,7 @@ module se_sequencer (
       fire       <= 1'b0;
     end else begin
       share_late <= state[2];
-      fire       <= arm;
+      fire       <= state[2] & state[0];
     end
 
   // share and precharge drivers

@@ -232,6 +232,7 @@ def pa_bench():
               f".save v(rfout) v(drain) v(vdd) i(vdd) {gates}",
               f".tran 0.5p {stop}p 0 2p",
               ".control", "run",
+              "* drawn_pj is the drivers', stacks' and park's energy from VDD; the combiner stand-ins sit on vcomb",
               "* a source that absorbs counts as zero",
               "let p_out = v(rfout)*v(rfout)/50",
               "let p_vdd = -v(vdd)*i(vdd)",
@@ -265,9 +266,11 @@ def pa_bench():
 def combiner_bench():
     """The chain on its own supply capacitors, routers, and the whole window path of the core."""
     count = CHAIN
+    names = [combiner_name(phase, bit) for phase in range(6) for bit in (None, 0, 1, 2, 3)]
     lines = ["* sonedge routers, step shifters, window legs and combiners on the 36-unit chain, every phase",
-             ".param vddd={vdd > 1.3 ? 0.87 : (vdd < 1.17 ? 1.03 : 0.94)}",
-             ".param even=1",
+             "* vddd gives about 7.0 GHz at ff_cold, tt and ss_hot (ss_cold takes the ss_hot value)",
+             ".param vddd={vdd > 1.3 ? 0.81 : (vdd < 1.17 ? 0.95 : 0.87)}",
+             ".param amp=1",
              "vdd vpwr 0 {vdd}",
              "vss vss 0 0",
              "vsup sup 0 {vddd}",
@@ -297,79 +300,110 @@ def combiner_bench():
     def stop_of(unit):
         return f"same{unit}" if unit % 2 == 0 else f"opp{unit}"
 
-    lines.append("* amplitude 15 on even units and 0 on odd units, or the other way round")
+    lines.append("* amplitude 15 on every unit, then 0 on every unit")
     for index in range(UNITS * BITS):
-        level = "{even*vdd}" if (index // BITS) % 2 == 0 else "{vdd-even*vdd}"
-        lines.append(f"vamp{index} amp{index} 0 {level}")
+        lines.append(f"vamp{index} amp{index} 0 {{amp*vdd}}")
     lines += window_path("vpwr", "vss", "arm", lambda unit: (start_of(unit), stop_of(unit)))
-    names = [combiner_name(phase, bit) for phase in range(6) for bit in (None, 0, 1, 2, 3)]
     lines.append("* each output into a PA driver's first stage and its wire")
     for name in names:
         lines += [f"xdp_{name} d_{name} wn_{name} vpwr vpwr sg13_lv_pmos w=1.0u l=0.13u",
                   f"xdn_{name} d_{name} wn_{name} 0 0 sg13_lv_nmos w=0.5u l=0.13u",
                   f"cwwn_{name} wn_{name} 0 2f"]
-    saves = " ".join(["v(half)", "v(mid)"] + [f"v(o{unit})" for unit in range(count)] + [f"v({start_of(unit)})" for unit in (8, 9)]
-                     + [f"v(wn_x{phase}) v(wn_y{phase}_3)" for phase in range(6)])
+    saves = " ".join(["v(half)", "v(mid)"] + [f"v(o{unit})" for unit in range(count)]
+                     + [f"v({start_of(unit)}) v(s{unit})" for unit in (8, 9)] + [f"v(wn_{name})" for name in names])
     lines += [".option method=gear reltol=1e-4",
               f".save {saves}",
-              ".tran 1p 3.5n",
-              ".control"]
-    for run, value in (("even", 1), ("odd", 0)):
-        lines += [f"alterparam even={value}", "reset", "run",
-                  "meas tran t5 when v(o5)=v(half) rise=1",
-                  "meas tran t17 when v(o17)=v(half) rise=1",
-                  "let delta = (t17 - t5)/12",
-                  "meas tran t8 when v(o8)=v(half) fall=1",
-                  "meas tran t9 when v(o9)=v(half) rise=1",
-                  f"meas tran s8 when v({start_of(8)})=v(half) rise=1",
-                  f"meas tran s9 when v({start_of(9)})=v(half) rise=1",
-                  f"let start_even_{run}_ps = (s8 - t8)*1e12",
-                  f"let start_odd_{run}_ps = (s9 - t9)*1e12",
-                  f"print start_even_{run}_ps start_odd_{run}_ps"]
-        if run == "even":
-            lines += ["let delta_ps = delta*1e12", "let start_skew_ps = start_even_even_ps - start_odd_even_ps",
-                      "print delta_ps start_skew_ps"]
-            for phase in range(6):
-                unit = 6 + phase
-                edge = "fall" if unit % 2 == 0 else "rise"
-                # a failed measure keeps its old value, so each figure is printed only past its check
-                lines += [f"let xs{phase} = 0", f"let xe{phase} = 0", f"let ys{phase} = 0",
-                          f"meas tran tk{phase} when v(o{unit})=v(half) {edge}=1",
-                          f"meas tran xs{phase} when v(wn_x{phase})=v(mid) fall=2",
-                          f"meas tran xe{phase} when v(wn_x{phase})=v(mid) rise=2",
-                          f"if xe{phase} > xs{phase} and xs{phase} > tk{phase}",
-                          f"let window_x{phase}_pct = 100*(xe{phase} - xs{phase})/(3*delta)",
-                          f"let latency_x{phase}_ps = (xs{phase} - tk{phase})*1e12",
-                          f"print window_x{phase}_pct latency_x{phase}_ps",
-                          "end"]
-                if unit % 2 == 0:
-                    lines += [f"meas tran ys{phase} when v(wn_y{phase}_3)=v(mid) fall=2",
-                              f"if ys{phase} > tk{phase} and xs{phase} > tk{phase}",
-                              f"let skew_xy{phase}_ps = (ys{phase} - xs{phase})*1e12",
-                              f"print skew_xy{phase}_ps",
-                              "end"]
-            # every leg slot of phase 0 from its own unit's edge; a slot whose window comes early shifts the
-            # carrier's phase for a whole window, which shows as a notch in the envelope
-            for name in ("x0", "y0_3"):
-                lines += [f"let slot_{name} = vector({LEGS})", "let slot_ok = 1"]
-                for slot in range(LEGS):
-                    lines += ["let tu = 0", "let tw = 0",
-                              f"meas tran tu when v(o{6 * slot})=v(half) fall=1",
-                              f"meas tran tw when v(wn_{name})=v(mid) fall={slot + 1}",
-                              f"if tw > tu and tu > 0",
-                              f"let slot_{name}[{slot}] = (tw - tu)*1e12",
-                              f"let latency_{name}_slot{slot}_ps = slot_{name}[{slot}]",
-                              f"print latency_{name}_slot{slot}_ps",
-                              "else", "let slot_ok = 0", "end"]
-                lines += ["if slot_ok > 0",
-                          f"let slot_spread_{name}_ps = vecmax(slot_{name}) - vecmin(slot_{name})",
-                          f"print slot_spread_{name}_ps", "end"]
-        else:
-            # the first run's vectors stay in its own plot, tran1
-            lines += ["let amp_shift_even_ps = start_even_odd_ps - tran1.start_even_even_ps",
-                      "let amp_shift_odd_ps = start_odd_odd_ps - tran1.start_odd_even_ps",
-                      "print amp_shift_even_ps amp_shift_odd_ps"]
-    lines += [".endc", ".end"]
+              ".tran 1p 3.8n",
+              ".control",
+              "alterparam amp=1", "reset", "run"]
+
+    def steps(run):
+        return ["meas tran t8 when v(o8)=v(half) fall=1",
+                "meas tran t9 when v(o9)=v(half) rise=1",
+                f"meas tran r8 when v({start_of(8)})=v(half) rise=1",
+                f"meas tran r9 when v({start_of(9)})=v(half) rise=1",
+                "meas tran s8 when v(s8)=v(mid) rise=1",
+                "meas tran s9 when v(s9)=v(mid) rise=1",
+                f"let start_even_{run}_ps = (r8 - t8)*1e12",
+                f"let start_odd_{run}_ps = (r9 - t9)*1e12",
+                f"let step_even_{run}_ps = (s8 - t8)*1e12",
+                f"let step_odd_{run}_ps = (s9 - t9)*1e12",
+                f"print start_even_{run}_ps start_odd_{run}_ps step_even_{run}_ps step_odd_{run}_ps"]
+
+    lines += ["meas tran t5 when v(o5)=v(half) rise=1",
+              "meas tran t17 when v(o17)=v(half) rise=1",
+              "let delta = (t17 - t5)/12"]
+    lines += steps("amp15")
+    lines += ["let delta_ps = delta*1e12",
+              "let start_skew_ps = start_even_amp15_ps - start_odd_amp15_ps",
+              "* s_k is what the legs see, one shifter and inverter on",
+              "let step_skew_ps = step_even_amp15_ps - step_odd_amp15_ps",
+              "print delta_ps start_skew_ps step_skew_ps"]
+    for phase in range(6):
+        unit = 6 + phase
+        edge = "fall" if unit % 2 == 0 else "rise"
+        # a failed measure keeps its old value, so each figure is printed only past its check
+        lines += [f"let xs{phase} = 0", f"let xe{phase} = 0", f"let ys{phase} = 0",
+                  f"meas tran tk{phase} when v(o{unit})=v(half) {edge}=1",
+                  f"meas tran xs{phase} when v(wn_x{phase})=v(mid) fall=2",
+                  f"meas tran xe{phase} when v(wn_x{phase})=v(mid) rise=2",
+                  f"if xe{phase} > xs{phase} and xs{phase} > tk{phase}",
+                  f"let window_x{phase}_pct = 100*(xe{phase} - xs{phase})/(3*delta)",
+                  f"let latency_x{phase}_ps = (xs{phase} - tk{phase})*1e12",
+                  f"print window_x{phase}_pct latency_x{phase}_ps",
+                  "end",
+                  f"meas tran ys{phase} when v(wn_y{phase}_3)=v(mid) fall=2",
+                  f"if ys{phase} > tk{phase} and xs{phase} > tk{phase}",
+                  f"let skew_xy{phase}_ps = (ys{phase} - xs{phase})*1e12",
+                  f"print skew_xy{phase}_ps",
+                  "end"]
+    # every leg slot of phase 0 from its own unit's edge; a slot whose window comes early shifts the
+    # carrier's phase for a whole window, which shows as a notch in the envelope
+    for name in ("x0", "y0_3"):
+        lines += [f"let slot_{name} = vector({LEGS})", "let slot_ok = 1"]
+        for slot in range(LEGS):
+            lines += ["let tu = 0", "let tw = 0",
+                      f"meas tran tu when v(o{6 * slot})=v(half) fall=1",
+                      f"meas tran tw when v(wn_{name})=v(mid) fall={slot + 1}",
+                      "if tw > tu and tu > 0",
+                      f"let slot_{name}[{slot}] = (tw - tu)*1e12",
+                      f"let latency_{name}_slot{slot}_ps = slot_{name}[{slot}]",
+                      f"print latency_{name}_slot{slot}_ps",
+                      "else", "let slot_ok = 0", "end"]
+        lines += ["if slot_ok > 0",
+                  f"let slot_spread_{name}_ps = vecmax(slot_{name}) - vecmin(slot_{name})",
+                  f"print slot_spread_{name}_ps", "end"]
+
+    lines += ["* windows per output, counted on a 1 ps grid",
+              "linearize v(mid) " + " ".join(f"v(wn_{name})" for name in names),
+              "let last = length(time) - 1",
+              "let missing = 0"]
+    for phase in range(6):
+        for bit in (None, 0, 1, 2, 3):
+            name = combiner_name(phase, bit)
+            expected = len([slot for slot in leg_slots(phase, bit) if slot[0] != "vss"])
+            lines += [f"let open = v(wn_{name}) lt v(mid)",
+                      f"let windows_{name} = mean((open[1,last] - open[0,last-1]) gt 0)*last",
+                      f"let missing = missing + abs(windows_{name} - {expected})",
+                      f"print windows_{name}"]
+    lines += ["let windows_missing = missing", "print windows_missing",
+              "* a pull-down stack conducts from its Y window to the next phase's X window, and a pull-up the same",
+              "let down = 0*time", "let up = 0*time"]
+    for phase in range(6):
+        stack = "down" if phase % 2 == 0 else "up"
+        lines.append(f"let {stack} = {stack} + (v(wn_y{phase}_3) lt v(mid))*(v(wn_x{(phase + 1) % 6}) gt v(mid))")
+    lines += ["let overlap_ps = mean((down gt 0)*(up gt 0))*(time[last] - time[0])*1e12",
+              "print overlap_ps"]
+
+    lines += ["* amplitude 0 everywhere; the steps of units 8 and 9 must not move",
+              "setplot tran1", "alterparam amp=0", "reset", "tran 1p 1.8n"]
+    lines += steps("amp0")
+    lines += ["let amp_shift_even_ps = start_even_amp0_ps - tran1.start_even_amp15_ps",
+              "let amp_shift_odd_ps = start_odd_amp0_ps - tran1.start_odd_amp15_ps",
+              "let step_shift_even_ps = step_even_amp0_ps - tran1.step_even_amp15_ps",
+              "let step_shift_odd_ps = step_odd_amp0_ps - tran1.step_odd_amp15_ps",
+              "print amp_shift_even_ps amp_shift_odd_ps step_shift_even_ps step_shift_odd_ps",
+              ".endc", ".end"]
     write(ROOT / "benches" / "combiner.sp", lines)
 
 
@@ -406,6 +440,15 @@ def driver_bench():
                   f"let latency_{name}_ps = ({name}_s - in_start)*1e12",
                   f"let window_{name}_ps = ({name}_e - {name}_s)*1e12",
                   f"print latency_{name}_ps window_{name}_ps"]
+    lines += ["* 20 to 80 % edges at the gates",
+              "let edge_low = v(mid)[0]*0.4",
+              "let edge_high = v(mid)[0]*1.6"]
+    for name, (_, edge_dir) in paths.items():
+        first, last = ("edge_low", "edge_high") if edge_dir == "rise" else ("edge_high", "edge_low")
+        lines += [f"meas tran {name}_a when v(g_{name})=$&{first} {edge_dir}=1",
+                  f"meas tran {name}_b when v(g_{name})=$&{last} {edge_dir}=1",
+                  f"let edge_{name}_ps = ({name}_b - {name}_a)*1e12"]
+    lines += ["print " + " ".join(f"edge_{name}_ps" for name in paths)]
     lines += ["let gap_after_pullup_ps = latency_alpha_y_ps - latency_alpha_x_ps",
               "let gap_after_pulldown_ps = latency_beta_y_ps - latency_beta_x_ps",
               "let duty_skew_ps = latency_beta_x_ps + latency_beta_y_ps - latency_alpha_x_ps - latency_alpha_y_ps",
@@ -427,8 +470,9 @@ def top():
 
 
 def main(check):
-    bank("se_bank_fine", "fine bank, four binary bits of Cf (about 4.5 fF); fingers follow each bit's weight", 4, 1.7, lambda count: count)
-    bank("se_bank_coarse", "coarse bank, five binary bits of Cc (about 5 Cf); four fingers per switch settle bit 4 in 4 ns and keep the lines light", 5, 3.85, lambda count: 4)
+    # Cf sets the fine step, which was 47.9 MHz at tt with 1.7 um plates
+    bank("se_bank_fine", "fine bank, four binary bits of Cf (about 3 fF); fingers follow each bit's weight", 4, 1.35, lambda count: count)
+    bank("se_bank_coarse", "coarse bank, five binary bits of Cc (about 7 Cf); four fingers per switch settle bit 4 in 4 ns and keep the lines light", 5, 3.85, lambda count: 4)
     slice_level()
     chain()
     pa_level()

@@ -135,6 +135,10 @@ def slice_deck(codes, share_ns=4.0, step_ps=20, tail_ns=2.0, reload=True):
     lines += [f"vsh share 0 pwl(0 0 1n 0 {{1n+{edge}}} {{vdd}})",
               f"vshn share_n 0 pwl(0 {{vdd}} 1n {{vdd}} {{1n+{edge}}} 0)",
               "vfire fire_src 0 pwl(0 0 {tfire} 0 {tfire+50p} {vdd})",
+              # The shifter nodes are precharged until just before the fire edge, as in the core. Held
+              # armed from the start, a shifter node may sit at either level of its keeper loop, and at
+              # ss_cold the operating point then failed on some codes.
+              f"varm arm 0 pwl(0 0 {{tfire-0.5n}} 0 {{tfire-0.5n+{edge}}} {{vdd}})",
               "rfire fire_src fire 200",
               "cfire fire 0 5f"]
     pre = " ".join(f"pre_hi{b} pre_hi_n{b} pre_lo{b} pre_lo_n{b}" for b in range(10))
@@ -144,7 +148,7 @@ def slice_deck(codes, share_ns=4.0, step_ps=20, tail_ns=2.0, reload=True):
         previous = f"e{unit}"
         # the router outputs drive a step shifter and their wires, as in the core
         start, stop = (f"same{unit}", f"opp{unit}") if unit % 2 else (f"opp{unit}", f"same{unit}")
-        lines.append(f"xshift{unit} {start} {stop} s{unit} d{unit} vpwr vpwr 0 se_shift")
+        lines.append(f"xshift{unit} {start} {stop} s{unit} d{unit} arm vpwr 0 se_shift")
         lines += [f"cw_same{unit} same{unit} 0 3f", f"cw_opp{unit} opp{unit} 0 3f"]
     last = SLICE_BENCH_UNITS - 1
     lines += [f"xload e{last} eload vddd{last} 0 se_unit", "cload eload 0 1f"]

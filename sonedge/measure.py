@@ -177,12 +177,27 @@ def rf_fc(t, v, fraction=0.5):
     return 1.0 / (2.0 * half_periods.mean())
 
 
-def half_cycle_widths(t, v, start, stop):
+def half_cycle_widths(t, v, start, stop, period=None):
     """Widths of the half cycles of v between start and stop, each from one crossing
-    of v's mean level over that window to the next."""
+    of v's mean level to the next.
+
+    Without a period the level is v's mean over the whole window. With one, it is the
+    running mean over one period, which follows a level that drifts during a burst.
+    """
     window_t, window_v = window(t, v, start, stop)
-    middle = _trapezoid(window_t, window_v) / (window_t[-1] - window_t[0])
-    times = crossings(window_t, window_v, middle)
+    if period is None:
+        level = _trapezoid(window_t, window_v) / (window_t[-1] - window_t[0])
+        times = crossings(window_t, window_v, level)
+    else:
+        if not period > 0.0 or 2.0 * period > window_t[-1] - window_t[0]:
+            raise ValueError(f"a period of {period:g} s does not fit twice in the window {start:g} to {stop:g} s")
+        step = period / 64.0
+        grid = np.arange(window_t[0], window_t[-1], step)
+        sampled = np.interp(grid, window_t, window_v)
+        running = np.convolve(sampled, np.full(64, 1.0 / 64.0), mode="same")
+        # the running mean is not whole within half a period of either end
+        inner = slice(32, grid.size - 32)
+        times = crossings(grid[inner], sampled[inner] - running[inner], 0.0)
     if times.size < 2:
         raise ValueError(f"{times.size} crossings of the mean level, a half cycle needs 2")
     return np.diff(times)

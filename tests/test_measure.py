@@ -466,6 +466,21 @@ def test_half_cycle_widths_keep_their_order():
     assert widths[2] == pytest.approx(30e-12, abs=2e-12)
 
 
+def test_half_cycle_widths_follow_a_drifting_level():
+    t = np.linspace(0.0, 3e-9, 30001)
+    period = 140e-12
+    # 60 ps high and 80 ps low, on a level that climbs by 0.5 V over the burst
+    phase = np.mod(t, period)
+    v = np.where(phase < 60e-12, 0.3, -0.3) + 0.5 * t / t[-1]
+    running = measure.half_cycle_widths(t, v, 0.5e-9, 2.5e-9, period=period)
+    assert np.all(np.abs(running[0::2] - running[0]) < 1e-12)
+    assert sorted([running[0], running[1]]) == pytest.approx([60e-12, 80e-12], abs=1e-12)
+    with pytest.raises(ValueError, match="period"):
+        measure.half_cycle_widths(t, v, 0.5e-9, 2.5e-9, period=1.5e-9)
+    with pytest.raises(ValueError, match="period"):
+        measure.half_cycle_widths(t, v, 0.5e-9, 2.5e-9, period=-1e-12)
+
+
 def test_half_cycle_widths_need_two_crossings():
     t = np.linspace(0, 1e-9, 101)
     with pytest.raises(ValueError):

@@ -102,7 +102,12 @@ module tb_se_sequencer;
 
   always @(negedge fire) begin
     checks++;
-    if (en && rst_n && arm !== 1'b0) fail("fire fell while arm was high");
+    if (en && rst_n && arm !== 1'b1) fail("fire fell after arm");
+  end
+
+  always @(negedge arm) begin
+    checks++;
+    if (fire !== 1'b0) fail("arm fell while fire was high");
   end
 
   // sampled checks, off the clock grid
@@ -148,9 +153,10 @@ module tb_se_sequencer;
     expect_time(t_share_on - t_open, PERIOD / 2, "precharge open to share closed");
     expect_time(t_arm_on - t_open, 2 * PERIOD, "SHARE length");
     expect_time(t_fire_on - t_arm_on, PERIOD / 2, "arm to fire rising");
-    expect_time(t_arm_off - t_arm_on, PERIOD, "FIRE length");
-    expect_time(t_share_off - t_arm_off, 0.0, "share open to arm low");
-    expect_time(t_fire_off - t_arm_off, PERIOD / 2, "arm low to fire falling");
+    expect_time(t_share_off - t_arm_on, PERIOD, "FIRE length");
+    expect_time(t_fire_off - t_share_off, PERIOD / 2, "share open to fire falling");
+    expect_time(t_arm_off - t_fire_off, PERIOD / 2, "fire falling to arm low");
+    expect_time(t_close - t_arm_off, 0.0, "arm low to precharge closed");
     expect_time(t_close - t_share_off, PERIOD, "share open to precharge closed");
   end
 

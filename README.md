@@ -16,43 +16,53 @@ In this kit a unit delay is about one fan-out-of-4 delay, so no node carries a �
       window legs: NAND3(s_k, d_(k+3), amp), six per combiner  ──►  30 combiners: X_p and Y_p,b, p = k mod 6
                  │ complement windows, three unit delays wide
                  ▼
-      drivers (3 to 5 stages) ─► PA stacks: Y_p,b · not X_(p+1), NMOS for even p, PMOS for odd p ─► MN ─► RFOUT, 50 Ω
+      drivers (5 to 7 stages) ─► PA stacks: Y_p,b · not X_(p+1), NMOS for even p, PMOS for odd p ─► MN ─► RFOUT, 50 Ω
 ```
 
-This is still a first cut on the schematic. Every block exists as transistors, and the whole transmitter runs in ngspice with the sequencer as standard cells. At tt a Gaussian-shaped burst reaches RFOUT at 6.94 GHz with an envelope error of 3.0 %, so gaussian_pulse is met, but it carries only 0.40 pJ against the 1.0 pJ of pulse_energy. Before the combiners were made symmetric the burst was clean at ff_cold, while at ss_hot and ss_cold almost nothing reached RFOUT; those corners have not been rerun by hand since. The design failures in doc/failures.md give the causes and what was tried, and `signoff/pending` lists every row and part that is open.
+This is still the schematic: nothing is drawn or extracted yet, and the model is not built. Every block exists as transistors, and the whole transmitter runs in ngspice with the sequencer as standard cells. At tt a Gaussian-shaped burst reaches RFOUT at 7.00 GHz with an envelope error of 2.2 %, but it carries 0.76 pJ against the 1.0 pJ of pulse_energy, and the PA delivers less still at ss_hot. `doc/impulse_path.md` describes the window path as built and `doc/design_review.rst` its review, `doc/failures.md` gives the causes of what failed and what was tried, and `signoff/pending` lists every row and part that is open.
 
 ![RFOUT at tt](doc/pulse_tt.png)
 
-RFOUT at tt from a `pulse` run on this tree (`signoff sim signoff/sonedge.toml pulse --corner tt --samples 0`, schematic, code 644), with its best-fit Gaussian envelope.
+RFOUT at tt from a `pulse` run on this tree (`signoff sim signoff/sonedge.toml pulse --corner tt --samples 0`, schematic, code 643), with its best-fit Gaussian envelope, drawn by `python3 -m sonedge.plots` from the run's waves.
 
 ## Results
 
-The figures come from runs on this tree on 2026-12-22, on the schematic with estimated wire loads; nothing is drawn or extracted yet, and the model is not built. The tt pulse figures are from a `signoff sim` run with the present symmetric combiners. The pulse figures at ss_hot, ff_cold and ss_cold and the wake and sleep figures are from the `.ci/run` of commit 9ab2b62 on a clean clone, which had the earlier combiners (NAND3 and NOR2 with one input order), so the pulse and wake figures in those columns are older than the netlist. The sweep and fine figures do not involve the combiners; they are from `signoff run signoff/sonedge_slice.toml` and `signoff sim` runs, which that clean-clone run reproduced. "Samples" are fixed-seed mismatch draws, and a figure in brackets is printed at a corner where the row is not judged.
+The tt figures come from single `signoff sim` runs of the benches on this tree on 2026-12-23, on the schematic with estimated wire loads. The other corners and the mismatch samples of the whole transmitter have not been run on this netlist outside CI; the clean-clone run of CI gives them. "Samples" are fixed-seed mismatch draws.
 
-| Row | Limit | tt | ss_hot | ff_cold | ss_cold | Bench | Status |
-|---|---|---|---|---|---|---|---|
-| max_gap | at most 40 MHz | 32.1 | 26.6 | 39.4 | no figure | sweep | open: not drawn; at ss_cold the sweep stopped on a failed operating point |
-| coverage_8g (stretch) | at most 40 MHz | 32.1 | 28.2 | 41.9 | no figure | sweep | missed at ff_cold |
-| fine_step_mean | 10 to 40 MHz | 47.9 (mean of 32 samples) | | | | fine | missed |
-| fine_step_positive | above 0 MHz | 27.7 (smallest of 32 samples) | | | | fine | met |
-| pulse_energy | at least 1.0 pJ | 0.405 | 0.0003 (c) | 0.643 (c) | 0.0009 (c) | pulse | missed |
-| mask | at least 0.5 pJ | | | | | model | not built |
-| energy_per_pulse | at most 100 pJ | 85.9 | | | | pulse | met |
-| sleep_power | at most 1 µW | 0.195 | | | | sleep | met |
-| wake_time | at most 100 ns | 50.5 | 50.6 | 50.3 | 50.6 | wake | met |
-| wake_fc_drift | at most 20 MHz | 1.1 | 6.9 | 1.9 | 4.0 | wake | met |
-| gaussian_pulse | at most 10 % | 3.0 | (31.8) (c) | (6.1) (c) | (28.0) (c) | pulse | met at tt, the corner it is judged at |
-| pulse_corners | at most 1 % | 0.87 without mismatch; 1.4 to 4.7 in the samples (c) | 4.7; 12.5 and 13.3 in two samples, no carrier in the third (c) | 0.17 without mismatch (c) | 6.8 without mismatch (c) | pulse | missed |
-| model_agreement | at most 1 % | | | | | model | not built |
-| trim_residual (stretch) | at most 0.5 steps | | | | | model | not built |
-| logic_bench | 0 failures | 0 (b) | | | | logic | met |
-| logic_reset | 0 unknown outputs | 0 (b) | | | | logic | met |
-| flow rows | slack ≥ 0, no violation | | | | | flow | not built |
+| Row | Limit | tt | Bench | Status |
+|---|---|---|---|---|
+| max_gap | at most 40 MHz | 30.4 | sweep | open: judged on the drawn slice, which does not exist yet |
+| coverage_8g (stretch) | at most 40 MHz | 32.4 | sweep | |
+| fine_step_mean | 10 to 40 MHz | 36.4 (mean of 32 samples) (a) | fine | met |
+| fine_step_positive | above 0 MHz | 17.4 (smallest of 32 samples) (a) | fine | met |
+| pulse_energy | at least 1.0 pJ | 0.756 | pulse | missed |
+| mask | at least 0.5 pJ | | model | not built |
+| energy_per_pulse | at most 100 pJ | 91.7 | pulse | met |
+| sleep_power | at most 1 µW | 0.222 (a) | sleep | met |
+| wake_time | at most 100 ns | 50.4 (50.6 at ss_cold) | wake | met |
+| wake_fc_drift | at most 20 MHz | 1.8 (4.8 at ss_cold) | wake | met |
+| gaussian_pulse | at most 10 % | 2.16 | pulse | met |
+| pulse_corners | at most 1 % | 0.06 without mismatch | pulse | open: samples and corners not run outside CI |
+| model_agreement | at most 1 % | | model | not built |
+| trim_residual (stretch) | at most 0.5 steps | | model | not built |
+| logic_bench | 0 failures | 0 | logic | met |
+| logic_reset | 0 unknown outputs | 0 | logic | met |
+| flow rows | slack ≥ 0, no violation | | flow | not built |
 
-(b) From the CI run of the previous commit; the sequencer has not changed since.
-(c) With the earlier combiners, from the clean-clone run of 9ab2b62.
+(a) From a run made before the router gained its fifth stage; the router's charge moves δ slightly, and the clean-clone run of CI has the figures of this netlist.
 
-Other figures of the `pulse` run at tt: the searched code is 644, where the slice deck gives 6.998 GHz and the chain 6.877 GHz (1.7 % below), with even and odd unit delays of 72.0 and 73.5 ps. The energy drawn per pulse is 83.4 pJ for the pulse event (78 ns from trig to the end of RECHARGE) plus 2.5 pJ of READY power over the rest of the 250 ns period. The drain's half cycles alternate between about 110 and 30 ps near the peak of the burst, which is the main loss of pulse energy still open. The first edge comes 53.5 ns after trig.
+The `pulse` bench finds its code inside the transmitter's own ngspice session. A slice deck gives the starting code and the slope of fc against vddd; then each trial is a whole pulse, and the next code comes from that pulse's chain fc, until the chain is within half a fine step of 7.0 GHz. At tt the starting code, 643, was already within it: the slice deck gives 7.0045 GHz and the chain, from unit 1 to unit 31, 7.011 GHz (0.09 % apart). Unit 0 is driven by the fire line and is faster (53.5 ps), so the whole chain from unit 0 reads 7.068 GHz. RFOUT runs at 6.996 GHz, and the drain's half cycles in the strong part of the burst are 65 to 78 ps. The energy drawn per pulse is 89.2 pJ for the pulse event (78 ns from trig to the end of RECHARGE) plus 2.5 pJ of READY power over the rest of the 250 ns period. The 0.6 V reference must sink 24.1 µA on average and 2.22 mA at peak. The first edge comes 53.5 ns after trig.
+
+Block benches (schematic, one `signoff sim` run per corner on this tree's blocks):
+
+| Bench | Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| router | start steps, even minus odd, over the band (ps) | +1.4 to +2.6 | +2.2 to +2.4 | -2.2 to -0.9 |
+| driver | α and β latency difference, Y paths (ps) | 0.5 | 1.7 | 1.0 |
+| driver | hand-over gaps after a pull-up and a pull-down (ps) | 4.2, 4.8 | 7.0, 9.5 | 1.6, 2.9 |
+| pa | energy into 50 Ω from ideal windows (pJ) | 0.781 | 0.335 | 1.719 |
+| pa | energy drawn from VDD by drivers and stacks (pJ) | 48.2 | 39.6 | 66.0 |
+| mn_ac | 2fc rejection at 14 GHz (dB) | 30.5 | 25.6 | 21.8 |
 
 ## Ports
 
@@ -60,7 +70,7 @@ Other figures of the `pulse` run at tt: the searched code is 644, where the slic
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.32 V |
 | VREFH | reference | 1.1 V from the host; benches feed it through 100 Ω |
-| VREFL | reference | 0.6 V from the host; benches feed it through 100 Ω. It must sink current as well as source it, because banks precharged to 1.1 V return their charge to it after each pulse. The `pulse` bench prints `vrefl_sink_avg_ua` and `vrefl_sink_peak_ma` (22 µA on average and 2.3 mA at peak at tt in a one-off run before the window path changed) |
+| VREFL | reference | 0.6 V from the host; benches feed it through 100 Ω. It must sink current as well as source it, because banks precharged to 1.1 V return their charge to it after each pulse. The `pulse` bench prints `vrefl_sink_avg_ua` and `vrefl_sink_peak_ma` (24.1 µA on average and 2.22 mA at peak at tt) |
 | RFOUT | output | to the 50 Ω antenna through the matching network and pad |
 | clk | input | 100 MHz from the host, stopped while en is low |
 | rst_n | input | asynchronous reset, active low |

@@ -70,3 +70,28 @@ Each NAND3 is now three stacks of 0.2 µm with the inputs rotated, so every leg 
 ## Power-down bench stopped in the power-up ramp
 
 With the rotated combiner stacks, the `sleep` bench at tt stopped 7.7 ns into its power-up ramp with "timestep too small" at refhi, in the clean-clone CI run of that netlist. It used a 5 ns print step, which also bounds ngspice's largest time step, while the `pulse` and `wake` benches use 1 ns and passed the same ramp at every corner. With 1 ns the `sleep` bench at tt runs through and gives 0.193 µW (`signoff sim signoff/sonedge.toml sleep --corner tt`, 11.6 min).
+
+## Sweep stopped on a failed operating point at ss_cold
+
+The slice deck held every step shifter armed from the start, so each shifter node sat only in its keeper loop (node high, step low, keeper on) with nothing to set which way it went. At ss_cold the operating point of code 916 failed after gmin and source stepping and ngspice's transient operating point (`sweep` bench of the clean-clone run of 00e83b8), after 141 codes in about 62 minutes (about 26 s a code, against about 6 s at tt). The deck now drives arm low until 0.5 ns before the fire edge, as the sequencer does, so every shifter node is precharged. In a one-off run of codes 915, 916, 917 and 960 at ss_cold, each operating point converged in dynamic gmin stepping, and the four codes took 26 s in all.
+
+## Whole-transmitter runs stepped over the chain's edges
+
+The `pulse` bench put the chain 1.7 % below the slice deck for the same code (6.877 against 6.998 GHz at code 644, tt), while its RFOUT carrier ran at 6.939 GHz. The cause was the time step, not the circuit. The whole-transmitter decks print every nanosecond, and with only the kit's MOS models switching, ngspice took steps of up to 100 ps over the first units of the chain (three points in the 300 ps after the first edge). Unit delays 3 to 9 then read 76 to 82 ps, and the later ones, stepped at about 10 ps once the combiners and the PA switched, 71 to 72 ps. The network rang with too few points a cycle, which took energy out of the burst.
+
+A sine on a 1 pF capacitor on its own node, switched on only over the firing window, gives ngspice a truncation error to hold, and so bounds the step there. We reran the pulse of the clean-clone run of 00e83b8 at tt to the end of its burst (one-off runs on the schematic):
+
+| Time step over the burst | Unit delays after unit 1 (ps) | Chain fc, units 1 to 31 (GHz) | RFOUT fc (GHz) | Energy (pJ) | CPU to the end of the burst (s) |
+|---|---|---|---|---|---|
+| as before, up to 100 ps | 70.7 to 82.4 | 6.831 | 6.939 | 0.405 | 365 |
+| pacer at 15 GHz, about 7 ps | 70.6 to 72.3 | 6.997 | 6.975 | 0.519 | 471 |
+| pacer at 25 GHz, about 4 ps | 70.5 to 72.3 | 7.004 | 6.990 | 0.558 | 594 |
+| the same, KLU solver | 70.5 to 72.3 | 7.004 | 6.990 | 0.558 | 405 |
+
+The `pulse` and `wake` benches now pace their firing windows at 25 GHz and use KLU. The chain from unit 1 then agrees with the slice deck within 0.1 % (7.004 against 6.998 GHz). Unit 0 alone is faster (53.6 ps), because the fire line's driver gives it a sharper input edge than a unit gives, so the chain fc that the code search trims runs from unit 1, and the bench prints the whole chain's figure beside it.
+
+## Router skew followed the corner
+
+With four stages on vddd (tap, buffer, then an inverter beside a pass gate, then the outputs), the start steps of even and odd units drifted apart from -22 ps at ss_hot to +29 ps at ff_cold. Scaling every device by 1.6 moved the skew almost equally at every corner, and the spread between ss_hot and ff_cold stayed at 35 to 43 ps; much of it comes from the fixed tap, whose rise minus fall changes by 14 ps between those corners. Cross-coupled inverters on the outputs (0.4/0.2 µm) or on the split nodes fought every edge and made the skew worse at low vddd (+70 and +118 ps at ff_cold and 0.7 V). Driving the shifter's pull-down source from the stop output, so that each step depended on both router outputs, still left 19 to 48 ps at the shifter node. All of these were one-off router decks at tt, ss_hot and ff_cold on the schematic.
+
+The router now has a small first buffer after the tap (0.52/0.235 µm) and a second buffer of 1.08/0.4 µm before the split, and even units start through the inverter side of the split and odd units through the pass gate. The first buffer's NMOS width sets how much of the tap's drift reaches the split, and the second buffer's PMOS width centres the skew. The `router` bench gives start-step skews of +1.4 to +2.6 ps at tt, +2.2 to +2.4 ps at ss_hot and -2.2 to -0.9 ps at ff_cold over the band (three vddd values at each corner, about 5.9 to 8.2 GHz). The stop steps drive only dummy gates and are 72 to 89 ps apart.

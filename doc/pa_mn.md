@@ -22,14 +22,29 @@ Every path starts at a combiner's complement output and ends at the stack gates,
 
 | Cell | Path | Stages | Load |
 | --- | --- | --- | --- |
-| se_drive_y_alpha | Y of an even phase, rising at the NMOS Y gates | 5 | 8 NMOS Y gates (dummies pad bits 0 to 2) |
-| se_drive_y_beta | Y of an odd phase, falling at the PMOS Y gates | 4 (a heavy second stage) | 8 PMOS Y gates |
-| se_drive_x_beta | X of an even phase, rising at the PMOS closing gates | 3 | 15 PMOS closing gates |
-| se_drive_x_alpha | X of an odd phase, falling at the NMOS closing gates | 4 | 15 NMOS closing gates |
+| se_drive_y_alpha | Y of an even phase, rising at the NMOS Y gates | 7 at fan-out 1.6 | 8 NMOS Y gates (dummies pad bits 0 to 2) |
+| se_drive_y_beta | Y of an odd phase, falling at the PMOS Y gates | 6, second stage at half size | 8 PMOS Y gates |
+| se_drive_x_beta | X of an even phase, rising at the PMOS closing gates | 5, second stage at half size | 15 PMOS closing gates |
+| se_drive_x_alpha | X of an odd phase, falling at the NMOS closing gates | 6 at fan-out 1.95 | 15 NMOS closing gates |
 
-At the hand-over after a pull-down, the β Y path (which opens the pull-up) must lag the β X path (which closes the pull-down) by a small gap, and after a pull-up the α Y path must lag the α X path in the same way. The `driver` bench drives each path from a 200 ps window into its real stacks with the drain held at half the supply. Its latencies at tt (input 50 % to gate 50 %, schematic, run on this tree on 2026-12-22) are 187.7 ps for α Y, 186.5 ps for β Y, 186.4 ps for α X and 178.4 ps for β X, so the gap after a pull-up is 1.3 ps and the gap after a pull-down 8.1 ps.
+At the hand-over after a pull-down, the β Y path (which opens the pull-up) must lag the β X path (which closes the pull-down) by a small gap, and after a pull-up the α Y path must lag the α X path in the same way. The PMOS closing path has the heaviest load, and it needs five stages for edges near 30 ps at tt (three stages gave 44 to 56 ps). The other paths are held to its latency by extra stages at a low fan-out, with at most a half-size second stage, because a more starved stage shrinks the window at ss_hot (see below). Every final stage drives its gates at a fan-out of about 2, because the stack conducts only while both of its gates are well past threshold, and with 50 to 70 ps edges that left a weight-1 stack fully on for almost none of its half cycle at ss_hot.
 
-The β Y path had six balanced stages before and reached its gates 24 ps after the β X path, so every pull-up started late and the drain sat low (see the design failures). An earlier one-off path bench, with the six-stage β Y path, gave gaps after a pull-up of 9.7 ps at ss_hot and 0.6 ps at ff_cold, and showed that the α X path keeps only 144 ps of a 200 ps window at ss_hot, because its three stages run at a fan-out near 4.6. The corners have not been rerun since.
+The `driver` bench drives each path from a 200 ps window into its real stacks with the drain held at half the supply. Its figures (input 50 % to gate 50 %, 20 to 80 % edges at the gates, schematic, one `signoff sim signoff/sonedge.toml driver --corner C` run per corner on this tree on 2026-12-23) are:
+
+| Figure | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- |
+| α Y latency (ps) | 216.0 | 299.3 | 145.0 |
+| β Y latency (ps) | 216.5 | 301.0 | 146.0 |
+| α X latency (ps) | 211.8 | 292.3 | 143.4 |
+| β X latency (ps) | 211.7 | 291.6 | 143.1 |
+| gap after a pull-up (ps) | 4.2 | 7.0 | 1.6 |
+| gap after a pull-down (ps) | 4.8 | 9.5 | 2.9 |
+| narrowest window of 200 ps (ps) | 194.3 | 187.5 | 195.1 |
+| slowest gate edge (ps) | 32.0 | 41.5 | 22.7 |
+
+Inside the burst the Y gates are slowed further by the drain swinging against their overlap capacitance, which the bench's fixed drain leaves out. In the `pa` bench at ss_hot the gaps come to about 8 to 10 ps, and a stack conducts for 61 to 65 ps of each 71 ps half cycle between the 50 % points of its gates.
+
+The earlier four-stage β Y path with a small second stage, and a trial that held every path back with a second stage at 0.4 of the taper, met the gaps at tt but cut the β Y window to 124 ps at ss_hot, because the starved stage's rising and falling edges drift apart with the corner.
 
 ## Stacks
 
@@ -40,6 +55,18 @@ The β Y path had six balanced stages before and reached its gates 24 ps after t
 | se_pa_park | 0.15/1 µm NMOS from the drain to VSS | weak on purpose, so the drain settles slowly after a pulse |
 
 The Y device sits at the drain and the X device at the rail, so the node between them already sits at the rail when a window opens.
+
+## Pulse energy
+
+The `pa` bench feeds the drivers with the windows of the Gaussian table at exactly 7.0 GHz and prints the energy into 50 Ω and the energy drawn from VDD by the drivers, stacks and park (schematic, one `signoff sim signoff/sonedge.toml pa --corner C` run per corner on this tree on 2026-12-23):
+
+| Figure | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- |
+| energy into 50 Ω (pJ) | 0.781 | 0.335 | 1.719 |
+| energy drawn from VDD (pJ) | 48.2 | 39.6 | 66.0 |
+| RFOUT peak (V) | 0.292 | 0.202 | 0.422 |
+
+This is short of the specification's 1.0 pJ at ss_hot. At ss_hot the PA behaves as a current source of only a few milliamps at the carrier, and with the earlier drivers an ideal tuned load of 25 to 200 Ω in place of the network gave no more than the network did, so the network is not the first limit. More current needs wider stacks, whose drain capacitance is already most of C1, so the network must be redesigned for a lower drain impedance at the same time.
 
 ## Matching network
 
@@ -56,3 +83,17 @@ The drain sees an elliptic low-pass section (shunt C1, series L1 with C2 across 
 | C5 | 301 fF | pad estimate 80 fF, MIM 12.1 x 12.1 µm | output shunt |
 
 The drain has no DC path except the PA itself, so its mean while firing is set by the balance of the pull-up and pull-down stacks. With PMOS stacks of 13.5 µm the pull-ups won and the drain climbed to about 1.0 V during the burst (see the design failures).
+
+## Attempts at the pulse energy
+
+The specification's 1.0 pJ is missed at ss_hot in three recorded attempts. Each figure is from the `pa` bench on the schematic, whose windows are ideal and exactly 7.0 GHz, so it bounds what the whole transmitter can deliver.
+
+| Attempt | tt (pJ) | ss_hot (pJ) | ff_cold (pJ) | Drawn at tt (pJ) | What limited it |
+|---|---|---|---|---|---|
+| 1. Stacks sized against C1, PMOS stacks 10 µm, drivers of three to five stages (2026-12-22) | 0.569 | 0.150 | 1.508 | 36.4 | gate edges of 50 to 70 ps at ss_hot against a 71 ps half cycle, so a series stack was fully on for almost none of it |
+| 2. Drivers of five to seven stages at fan-out 1.6 to 2.5, equal latency on every path (kept) | 0.781 | 0.335 | 1.719 | 48.2 | the stacks' current; doubling the stacks detuned the network and gave 0.131 pJ at ss_hot |
+| 3. A park of two weak followers that starts every burst near mid-supply, and a network reoptimized over the MIM corners (not kept) | 0.796 | 0.361 | 1.733 | 47.9 | the drive energy per picojoule delivered |
+
+In attempt 3 the drain, which has no DC path while firing, started each burst where the two followers left it instead of at ground, where the old park left it and where it clipped (drain mean 0.30 V at ss_hot before, 0.55 V after). The new network met 30 dB at 14 GHz at every corner (31.6 dB at ss_hot and ff_cold) and kept 6 to 8 GHz within 1.3 dB, but rejected 3.5 GHz by only 11.8 to 14.5 dB. Per-bit Y drivers, scaled from the fourth stage on, came out 10 to 37 ps later than the eight-stack driver at ss_hot, which breaks the hand-over. A network without the high-pass gave 0.489 pJ at ss_hot but passed 3.5 GHz only 0.7 dB down, and 14 µm PMOS stacks gave 0.438 pJ at ss_hot for 53.6 pJ drawn but made the gap after a pull-up -3.3 ps at tt. Attempt 3 was not kept, because its followers conduct together whenever VDD exceeds the sum of their thresholds, and the `sleep` bench at tt then read 3.56 µW against the specification's 1 µW (`signoff sim signoff/sonedge.toml sleep --corner tt`, schematic).
+
+At tt the drivers draw about 52 pJ per picojoule delivered, and at ss_hot about 110 pJ. With the network reoptimized for each stack size, the delivered power grows only about as the stack width, and so does the drive. Going from 0.36 to 1.0 pJ at ss_hot therefore needs about three times the stack width, which we estimate at about 88 pJ of drive without the dummy stacks and about 126 pJ as built, against about 55 pJ that the rest of the transmitter leaves within the specification's 100 pJ at tt. With this PA the row is out of reach. What could change that is a cheaper drive (tapers near fan-out 4, which the latency matching has so far ruled out, or per-bit Y drivers with matched latency) or fewer gates per half cycle, and either is a redesign of the PA paths.

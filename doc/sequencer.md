@@ -12,9 +12,9 @@ A pulse takes five clock cycles. We count them with a three-bit Johnson counter 
 | READY | as SLEEP, with `ready` high when no trig is pending | until a trig is pending |
 | SHARE | precharge opened, `share` closed half a cycle later | 2 cycles |
 | FIRE | `arm` high and `park` low, `fire` rising half a cycle later | 1 cycle |
-| RECHARGE | `share` opened with `arm` low and `park` high, `fire` falling half a cycle later, precharge closed at the start of the second cycle | 2 cycles, then READY |
+| RECHARGE | `share` opened, `fire` falling half a cycle later, then `arm` low, `park` high and precharge closed at the start of the second cycle | 2 cycles, then READY |
 
-The state register holds 000 in SLEEP and READY, 100 and 110 in SHARE, 111 in FIRE, and 011 and 001 in RECHARGE. Only one bit changes per step, which makes the decodes for `arm` and `park` glitch-free. SLEEP and READY share the code 000 and differ only in the synchronised `en`.
+The state register holds 000 in SLEEP and READY, 100 and 110 in SHARE, 111 in FIRE, and 011 and 001 in RECHARGE. Only one bit changes per step, which makes the decodes for `arm` and `park` glitch-free. `arm` is high in 111 and 011, so it stays high while the return edge runs. Each step shifter holds its node low until its own start step has fallen, and only then does `arm` low open its precharge. With `arm` falling before `fire`, every precharge device fought its shifter's pull-down from the falling `arm` until the return edge arrived, about 5 ns. In the `pulse` runs at tt, VDD gave 11.35 pJ from 276 to 280 ns with that order (clean-clone run of commit 00e83b8) and 0.34 pJ with this one (a `signoff sim` run on the schematic). Every shifter node is now precharged at once when `arm` falls, so each leg sees its start and stop inputs move together; in the same run this drew 16.7 pJ from VDD within 2 ns and put a 19 mV glitch on RFOUT. That race is still open. SLEEP and READY share the code 000 and differ only in the synchronised `en`.
 
 ## Ports
 
@@ -49,9 +49,9 @@ All steps of a pulse are tied to the clock edge P0 on which the state register e
 | 5 ns | falling | `share` closes |
 | 20 ns | rising | `arm` high, `park` low |
 | 25 ns | falling | `fire` rises |
-| 30 ns | rising | `share` opens, `arm` low, `park` high |
-| 35 ns | falling | `fire` falls, its return edge runs with `arm` low |
-| 40 ns | rising | precharge lines close |
+| 30 ns | rising | `share` opens |
+| 35 ns | falling | `fire` falls, and its return edge runs |
+| 40 ns | rising | `arm` low, `park` high, precharge lines close |
 | 50 ns | rising | READY, state register clock stopped |
 
 `en` passes two flops. A `trig` passes two flops and an edge detector, in parallel with `en`. Both paths end on the second rising `clk` edge after `en`, and P0 is the edge after that. `fire` therefore rises 45 ns after the first rising `clk` edge that follows `en`. When the host restarts `clk` together with `en`, that edge comes 0 to 10 ns after `en`, and `en` to `fire` is 45 to 55 ns against the 100 ns limit. A trig sent in READY opens the precharge lines 20 to 30 ns later.

@@ -23,7 +23,7 @@ Units fall into six phases (k mod 6), each with five or six legs per combiner. U
 
 ## Timing of one half cycle
 
-Unit 6 (phase 0) opens its legs when s_6 rises and closes them when d_9 falls, so X_0 and Y_0,b are low at their combiners from about t_6 + L to t_9 + L, where L is the common latency from a unit's edge to its combiner output (about 680 ps at tt on ideal unit supplies). The pull-down stack of phase 0, bit b, conducts while its Y gate is high and its closing gate (the inverted X_1) is high, which is from t_6 + L + D_Y to t_7 + L + D_X, with D_Y and D_X the latencies of the two driver paths. At t_7 + L the same unit edge, through X_1, closes phase 0's pull-downs and opens phase 1's pull-ups (through Y_1,b), so the drain toggles once per unit delay, and fc follows the unit edges. The latencies of the α and β driver paths set the duty cycle and the break-before-make gap, never fc.
+Unit 6 (phase 0) opens its legs when s_6 rises and closes them when d_9 falls, so X_0 and Y_0,b are low at their combiners from about t_6 + L to t_9 + L, where L is the common latency from a unit's edge to its combiner output (683 to 684 ps at tt in a one-off run of the window path on ideal unit supplies, schematic, with the earlier four-stage router, described in `doc/failures.md`). The pull-down stack of phase 0, bit b, conducts while its Y gate is high and its closing gate (the inverted X_1) is high, which is from t_6 + L + D_Y to t_7 + L + D_X, with D_Y and D_X the latencies of the two driver paths. At t_7 + L the same unit edge, through X_1, closes phase 0's pull-downs and opens phase 1's pull-ups (through Y_1,b), so the drain toggles once per unit delay, and fc follows the unit edges. The latencies of the α and β driver paths set the duty cycle and the break-before-make gap, never fc.
 
 ## Sequencing
 

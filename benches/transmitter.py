@@ -22,6 +22,8 @@ PERIOD = 250e-9
 # bank node, about 10 ns a decade), so en waits 150 ns. Every run checks the residual again at en.
 EN_AT = 150e-9
 SETTLE_LIMIT = 1e-3
+# a trig in READY opens the precharge lines 20 to 30 ns later
+SETTLED_BEFORE_SHARE = 15e-9
 
 # READY from the second clock edge after en, four clock periods of it, then trig
 QUIET_AT = EN_AT + 25e-9
@@ -33,9 +35,13 @@ PULSE_STOP = TRIG_AT + 82e-9
 # reached and the run stops once the burst has died in the network.
 SHORT_TRIG_AT = QUIET_AT + 2e-9
 SHORT_STOP = SHORT_TRIG_AT + 65e-9
-# the burst, from before the park release to after the network has rung down
+# the burst, from before the first unit fires to after the network has rung down
 BURST_BEFORE = 5e-9
 BURST_AFTER = 8e-9
+# RECHARGE: the shifters' precharge ripples down the chain within this time after arm falls
+ARM_WINDOW = 5e-9
+# when every shifter was precharged at once, the legs' burst from VDD came within this time
+ARM_BURST = 2e-9
 
 # The chain fires about 53.5 ns after trig (tt), and the burst has rung down in the network about
 # 4 ns later. With only the kit's MOS models switching, ngspice stepped over the chain's edges in
@@ -46,9 +52,18 @@ PACE_TO = 58.3e-9
 PACE_HZ = 25e9
 
 # The code search runs in the transmitter's own session, so every trial keeps the sample's
-# mismatch draws: each trial is a whole pulse at one code, and the next code comes from the
-# chain's fc through the slope of a slice deck without mismatch. The best trial is kept.
+# mismatch draws. The trials are pulses of one transient, SPACING apart: the run stops after each
+# burst, reads RFOUT's fc, sets the code pins for the next pulse and resumes. The next code is the
+# one whose slice-deck fc, scaled by what the last pulse gave against its own code's, lies nearest
+# the target. The best trial is kept.
 TRIALS = 3
+SPACING = 150e-9
+# a burst has rung down in the network this long after its trig at every corner
+BURST_DONE = 66e-9
+# the code pins move after RECHARGE has ended and settle well before the next SHARE
+CODE_MOVE = 90e-9
+# codes whose fc the slice deck gives for the search, within this share of the target
+TABLE_SPAN = 0.02
 
 # Nodes charged only by leakage keep VDD's draw in SLEEP falling for microseconds after power-up.
 # At tt it was 5 % above the operating point's 0.2035 uW after 1 us and under 1 % above it after
@@ -100,7 +115,8 @@ def find_code(target=TARGET):
 
 
 def search_start(target=TARGET):
-    """The slice deck's code for the target, and the vddd plane and fc slope of its range."""
+    """The slice deck's code for the target, the fc slope of its range, the vddd of one fine step,
+    and the slice deck's fc of every code near it."""
     start, measured = find_code(target)
     range_bit = start >> 9
     points = [(key >> 4 & 31, key & 15, vddd) for key, (fc, vddd) in measured.items() if key >> 9 == range_bit]
@@ -109,11 +125,21 @@ def search_start(target=TARGET):
         slope = trim.fc_slope([(vddd, fc) for key, (fc, vddd) in measured.items() if key >> 9 == range_bit], target)
     except ValueError as error:
         raise SystemExit(f"no starting point for the code search: {error}")
-    return start, measured, plane, slope
+    # The plane only picks the codes to simulate: the coarse bits' switches make their weights
+    # differ from a straight line, so the search chooses among the simulated values.
+    here = plane(start >> 4 & 31, start & 15)
+    reach = TABLE_SPAN * target / slope
+    codes = sorted({start} | {(range_bit << 9) | (coarse << 4) | fine for coarse in range(32) for fine in range(16)
+                             if abs(plane(coarse, fine) - here) <= reach})
+    found = decks.parse_sweep(decks.run(decks.slice_deck(codes, reload=False), "table"), codes)
+    table = {code: fc for code, (fc, _) in found.items() if fc > 0}
+    if start not in table:
+        raise SystemExit(f"the slice deck gives no fc for the starting code {start}")
+    return start, table, slope * plane.per_fine
 
 
-def sources(code, amp_table, trigs, awake=True):
-    lines = [*decks.powered_up(), "* host pins through 100 ohm with 100 ps edges"]
+def sources(code, amp_table, trigs, awake=True, whole=True):
+    lines = [*decks.powered_up(with_pa=whole), "* host pins through 100 ohm with 100 ps edges"]
     if awake:
         # the host starts clk with en; its first rising edge comes 5 ns after en
         lines += [f"ven en_src 0 {decks.pwl([(0, 0), (EN_AT, 0), (EN_AT + 1e-10, '{vdd}')])}",
@@ -133,9 +159,12 @@ def sources(code, amp_table, trigs, awake=True):
     for index, value in enumerate(decks.amp_bits(amp_table)):
         lines.append(f"ramp{index} {'host_hi' if value else '0'} amp{index} 1k")
     codes = " ".join(f"code{bit}" for bit in range(10))
-    amps = " ".join(f"amp{index}" for index in range(decks.UNITS * decks.BITS))
-    lines += [f"xtop vpwr 0 refhi reflo RFOUT clk rst_n en trig {codes} {amps} ready se_top",
-              "rload RFOUT 0 50"]
+    amps = " ".join(f"amp{index}" for index in range(decks.CYCLES * decks.BITS))
+    if whole:
+        lines += [f"xtop vpwr 0 refhi reflo vpa RFOUT clk rst_n en trig {codes} {amps} ready se_top",
+                  "rload RFOUT 0 50"]
+    else:
+        lines.append(f"xcore vpwr 0 refhi reflo clk rst_n en trig {codes} {amps} ready se_core_wake")
     return lines
 
 
@@ -149,10 +178,10 @@ def pacer(windows):
     return ["* time-step pacer, outside the circuit", "bpace pace 0 v = " + " + ".join(terms), "cpace pace 0 1p"]
 
 
-def deck(code, amp_table, trigs, stop, saves, step="1n", awake=True, search=None, paced=()):
+def deck(code, amp_table, trigs, stop, saves, step="1n", awake=True, search=None, paced=(), whole=True):
     # the print step bounds the largest time step; ngspice refines it around every edge
     lines = ["* sonedge transmitter", *decks.includes(with_sequencer=True),
-             *sources(code, amp_table, trigs, awake), *pacer(paced),
+             *sources(code, amp_table, trigs, awake, whole), *pacer(paced),
              "* reltol 1e-3 runs 2.5 times faster than 1e-4 (the first 60 ns of a pulse at tt, 171 s against 422 s);\n"
              "* itl4=100 carries the power-up ramp at ss_cold, which stops with \"timestep too small\" at the default 10;\n"
              "* KLU ran a pulse at tt to the end of its burst in 405 s of CPU against 594 s with the default solver\n"
@@ -162,7 +191,7 @@ def deck(code, amp_table, trigs, stop, saves, step="1n", awake=True, search=None
     if search is None:
         lines += [f"tran {step} {stop:.6g} uic"]
     else:
-        lines += search_lines(code, step, stop, trigs[0], search)
+        lines += search_lines(code, step, stop, trigs, search)
     lines += ["wrdata waves.txt " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -170,102 +199,161 @@ def deck(code, amp_table, trigs, stop, saves, step="1n", awake=True, search=None
 FIRE_LINE = "v(xtop.xcore.fire)"
 
 
-def search_lines(code, step, stop, trig_at, search):
-    """Control lines of the code search: up to TRIALS whole pulses, each at the code that the last
-    one's chain fc asks for, ending on the best one's plot. Only the nine low code bits move."""
-    plane, slope = search["plane"], search["slope"]
+def search_lines(code, step, stop, trigs, search):
+    """Control lines of the code search: up to TRIALS pulses of one transient, each at the code
+    that the last one's RFOUT fc asks for. The kept trial's number is echoed.
+
+    A production trim measures the output, and the paths from the units to the drain differ by a
+    few picoseconds, so the search trims RFOUT's fc as the row takes it, not the chain's."""
+    table, step_hz = search["table"], search["step_hz"]
     vdd = decks.corner_parameter("vdd")
-    vddd = f"({plane.offset:.6e} + {plane.per_coarse:.6e}*cc + {plane.per_fine:.6e}*ff)"
-    low_bits = code & 511
-    lines = [f"set code = {low_bits}",
-             f"set vcur = {plane(low_bits >> 4, low_bits & 15):.6e}",
-             "set best = 0", "set besterr = 1e30", "set trial = 0", "set more = 1",
-             "while $more > 0",
-             "let trialv = $trial + 1",
-             'set trial = "$&trialv"',
-             "let cv = $code"]
-    for bit in range(9):
-        lines += [f"let bit{bit} = floor(cv/{2 ** bit}) - 2*floor(cv/{2 ** (bit + 1)})",
-                  f"alterparam cb{bit} = $&bit{bit}"]
-    lines += ["reset",
+    codes = sorted(table)
+    lines = [f"let tab_code = vector({len(codes)})", f"let tab_fc = vector({len(codes)})"]
+    for index, key in enumerate(codes):
+        lines += [f"let tab_code[{index}] = {key}", f"let tab_fc[{index}] = {table[key]:.6e}"]
+    lines += [f"set code = {code}", "set best = 0", "set besterr = 1e30", "set trial = 0", "set more = 1",
+              f"stop when time = {trigs[0] + BURST_DONE:.6e}",
               f"tran {step} {stop:.6g} uic",
-              # the chain's fc from unit 1 to unit 31, each at half its own vddd when fire rises
-              "let tfire = -1", "let vd1 = -1", "let vd31 = -1", "let t1 = -1", "let t31 = -1", "let fcv = 0",
-              f"meas tran tfire when {FIRE_LINE}={vdd / 2:.4f} rise=1 from={trig_at:.6e}",
-              "if tfire > 0",
-              "meas tran vd1 find v(xtop.xcore.xchain.vddd1) at=$&tfire",
-              "meas tran vd31 find v(xtop.xcore.xchain.vddd31) at=$&tfire",
-              "let h1 = vd1/2", "let h31 = vd31/2",
-              "meas tran t1 when v(xtop.xcore.xchain.e1)=$&h1 rise=1 from=$&tfire",
-              "meas tran t31 when v(xtop.xcore.xchain.e31)=$&h31 rise=1 from=$&tfire",
-              "end",
-              "if t1 > 0", "if t31 > t1", "let fcv = 30/(2*(t31 - t1))", "end", "end",
+              "while $more > 0",
+              "let trialv = $trial + 1",
+              'set trial = "$&trialv"',
+              f"let trig_at = {trigs[0]:.6e} + ($trial - 1)*{SPACING:.6e}",
+              *rf_fc_lines(),
               'echo "SEARCH $trial $code $&fcv"',
               "if fcv > 0",
               f"let errv = abs(fcv - {TARGET:.6e})",
               "if errv < $besterr", "set best = $trial", 'set besterr = "$&errv"', "end",
               # within half a fine step the code is the nearest one already
-              f"if errv <= {0.5 * slope * plane.per_fine:.6e}", "set more = 0", "end",
-              # the code whose vddd lies nearest the one that the slope asks for
-              f"let vdes = $vcur + ({TARGET:.6e} - fcv)/{slope:.6e}",
-              "let bestr = 1e9", "let nc = 0", "let nf = 0", "let cc = 0",
-              "while cc < 32",
-              f"let ff = floor((vdes - {plane.offset:.6e} - {plane.per_coarse:.6e}*cc)/{plane.per_fine:.6e} + 0.5)",
-              "if ff < 0", "let ff = 0", "end",
-              "if ff > 15", "let ff = 15", "end",
-              f"let rr = abs({vddd} - vdes) + 1e-9*abs(ff - 7.5)",
-              "if rr < bestr", "let bestr = rr", "let nc = cc", "let nf = ff", "end",
-              "let cc = cc + 1",
+              f"if errv <= {0.5 * step_hz:.6e}", "set more = 0", "end",
+              # the slice deck's fc of this code, then the code that the measured ratio points to
+              "let here = 0", "let it = 0",
+              "while it < length(tab_code)",
+              "if tab_code[it] = $code", "let here = tab_fc[it]", "end",
+              "let it = it + 1",
               "end",
-              "let ncode = 16*nc + nf",
-              "let cc = nc", "let ff = nf", f"let nv = {vddd}",
+              "let ratio = fcv/here",
+              "let ncode = $code", "let nerr = 1e30", "let it = 0",
+              "while it < length(tab_code)",
+              f"let cerr = abs(tab_fc[it]*ratio - {TARGET:.6e})",
+              "if cerr < nerr", "let nerr = cerr", "let ncode = tab_code[it]", "end",
+              "let it = it + 1",
+              "end",
               "if ncode = $code", "set more = 0", "end",
-              'set code = "$&ncode"', 'set vcur = "$&nv"',
               "else", "set more = 0", "end",
               f"if $trial >= {TRIALS}", "set more = 0", "end",
+              "if $more > 0",
+              # the code pins move after this pulse's RECHARGE
+              f"let tmove = trig_at + {CODE_MOVE:.6e}", "let tmoved = tmove + 1e-10",
+              "let cv = $code"]
+    for bit in range(10):
+        lines += [f"let old{bit} = {vdd:.6g}*(floor(cv/{2 ** bit}) - 2*floor(cv/{2 ** (bit + 1)}))",
+                  f"let new{bit} = {vdd:.6g}*(floor(ncode/{2 ** bit}) - 2*floor(ncode/{2 ** (bit + 1)}))",
+                  f"alter @vcode{bit}[pwl] = [ 0 0 {decks.RAMP:.6e} $&old{bit} $&tmove $&old{bit} $&tmoved $&new{bit} ]"]
+    lines += ['set code = "$&ncode"',
+              "delete all",
+              f"let tnext = trig_at + {SPACING + BURST_DONE:.6e}",
+              "stop when time = $&tnext",
+              "resume",
               "end",
-              'echo "CHOSEN $best"',
-              "if $best > 0", "setplot tran$best", "end"]
+              "end",
+              'echo "CHOSEN $best"']
+    if search["tail"]:
+        # RECHARGE of the last pulse, for the energy per pulse
+        lines += ["delete all", f"let tend = trig_at + {search['tail']:.6e}", "stop when time = $&tend", "resume"]
     return lines
 
 
-def simulate(code, amp_table, trigs, stop, saves, name, step="1n", awake=True, search=None, paced=()):
-    """Runs one deck and reads its waves; with a search, also the trials as (code, chain fc) and the kept one."""
+# RFOUT's burst lies within this window after the fire edge at every corner
+RF_WINDOW = 8e-9
+# a whole pulse has about 40 zero crossings at RFOUT
+MAX_CROSSINGS = 120
+
+
+def rf_fc_lines():
+    """Control lines that set fcv to RFOUT's fc as the row takes it, for the pulse that trig_at
+    started: the mean half period between zero crossings of the half cycles whose peak exceeds
+    half the burst's peak. fcv stays 0 when the pulse has no such half cycle."""
+    vdd = decks.corner_parameter("vdd")
+    return ["let fcv = 0", "let tfire = -1",
+            f"meas tran tfire when {FIRE_LINE}={vdd / 2:.4f} rise=1 from=$&trig_at",
+            "if tfire > 0",
+            "let wa = tfire", f"let wb = tfire + {RF_WINDOW:.6e}",
+            "if wb > time[length(time) - 1]", "let wb = time[length(time) - 1]", "end",
+            "let arf = abs(v(RFOUT))",
+            "let pk = 0",
+            "meas tran pk max arf from=$&wa to=$&wb",
+            "let th = 0.1*pk", "let ta = -1", "let tb = -1",
+            "meas tran ta when arf=$&th rise=1 from=$&wa to=$&wb",
+            "meas tran tb when arf=$&th fall=last from=$&wa to=$&wb",
+            "if tb > ta", "if ta > 0",
+            # zero crossings from where the burst clears a tenth of its peak, one at a time
+            "let zc = vector(" + str(MAX_CROSSINGS) + ")", "let nz = 0", "let tprev = ta", "let tend = tb + 0.3n",
+            "let more = 1",
+            "while more > 0",
+            "let tz = -1",
+            "meas tran tz when v(RFOUT)=0 cross=1 from=$&tprev to=$&tend",
+            "if tz > tprev",
+            "let zc[nz] = tz", "let nz = nz + 1", "let tprev = tz + 5e-12",
+            "else", "let more = 0", "end",
+            f"if nz >= {MAX_CROSSINGS}", "let more = 0", "end",
+            "end",
+            "let span = 0", "let halves = 0", "let iz = 0",
+            "while iz < nz - 1",
+            "let za = zc[iz]", "let zb = zc[iz + 1]", "let hp = 0",
+            "meas tran hp max arf from=$&za to=$&zb",
+            "if hp > 0.5*pk", "let span = span + zb - za", "let halves = halves + 1", "end",
+            "let iz = iz + 1",
+            "end",
+            "if halves > 2", "let fcv = halves/(2*span)", "end",
+            "end", "end", "end"]
+
+
+def simulate(code, amp_table, trigs, stop, saves, name, step="1n", awake=True, search=None, paced=(), whole=True):
+    """Runs one deck and reads its waves; with a search, also the trials as (trial, code, RFOUT fc)
+    and the kept one."""
     saves = list(dict.fromkeys(saves))
-    log = decks.run(deck(code, amp_table, trigs, stop, saves, step, awake, search, paced), name)
+    log = decks.run(deck(code, amp_table, trigs, stop, saves, step, awake, search, paced, whole), name)
     waves = read_wrdata(decks.environment()["SIGNOFF_DIR"] / "waves.txt")
     if search is None:
         return waves
-    high = code & 512
-    trials = [(int(trial), high | int(float(low)), float(fc)) for trial, low, fc in re.findall(r"^SEARCH (\d+) (\S+) (\S+)", log, re.M)]
+    trials = [(int(trial), int(float(key)), float(fc)) for trial, key, fc in re.findall(r"^SEARCH (\d+) (\S+) (\S+)", log, re.M)]
     chosen = re.findall(r"^CHOSEN (\d+)", log, re.M)
     if not trials or not chosen or int(chosen[-1]) == 0:
-        raise SystemExit(f"the code search fired no chain edge in {len(trials)} trials")
+        raise SystemExit(f"the code search found no carrier at RFOUT in {len(trials)} trials")
     kept = int(chosen[-1])
     return waves, trials, next(trial for trial in trials if trial[0] == kept)
 
 
-UNIT_NODES = [f"v(xtop.xcore.xchain.e{unit})" for unit in range(decks.UNITS)]
-UNIT_SUPPLIES = [f"v(xtop.xcore.xchain.vddd{unit})" for unit in range(decks.UNITS)]
-SUPPLIES = ["i(vdd)", "i(vrefh)", "i(vrefl)", "v(vrefh_src)", "v(vrefl_src)"]
-# largest coarse node, and the fine node that settles last at ss_cold
-COARSE_NODE = "v(xtop.xcore.xchain.xs0.xcoarse.node4)"
-FINE_NODE = "v(xtop.xcore.xchain.xs0.xfine.node3)"
+def chain_nodes(core):
+    return ([f"v({core}.xchain.e{unit})" for unit in range(decks.UNITS)],
+            [f"v({core}.xchain.vddd{unit})" for unit in range(decks.UNITS)])
 
 
-def settle_nodes(code):
-    """Nodes that SLEEP holds on a reference, each with the reference it ends on."""
+CORE = "xtop.xcore"
+UNIT_NODES, UNIT_SUPPLIES = chain_nodes(CORE)
+SOURCES = {"vdd": "vpwr", "vrefh": "vrefh_src", "vrefl": "vrefl_src", "vpa": "vpa_src"}
+ARM_LINE = f"v({CORE}.arm)"
+
+
+def supply_saves(whole=True):
+    names = [name for name in SOURCES if whole or name != "vpa"]
+    return [f"i({name})" for name in names] + [f"v({SOURCES[name]})" for name in names if name != "vdd"]
+
+
+def settle_nodes(code, core=CORE):
+    """Nodes that SLEEP holds on a reference, each with the reference it ends on: the references,
+    unit 0's supply, its largest coarse node and the fine node that settles last at ss_cold."""
     bits = decks.code_bits(code)
     high = decks.corner_parameter("vrefh")
     low = decks.corner_parameter("vrefl")
     return {"v(refhi)": high, "v(reflo)": low,
-            UNIT_SUPPLIES[0]: high if bits[9] else low,
-            COARSE_NODE: high if bits[8] else low,
-            FINE_NODE: high if bits[3] else low}
+            f"v({core}.xchain.vddd0)": high if bits[9] else low,
+            f"v({core}.xchain.xs0.xcoarse.node4)": high if bits[8] else low,
+            f"v({core}.xchain.xs0.xfine.node3)": high if bits[3] else low}
 
 
-def check_settled(waves, code, at):
-    worst = max(measure.residual(waves.t, waves[node], final, at) for node, final in settle_nodes(code).items())
+def check_settled(waves, code, at, core=CORE):
+    worst = max(measure.residual(waves.t, waves[node], final, at) for node, final in settle_nodes(code, core).items())
     print(f"settle_residual_mv = {worst * 1e3:.4f}")
     if worst > SETTLE_LIMIT:
         raise SystemExit(f"the banks are {worst * 1e3:.3f} mV from their references at {at * 1e9:g} ns, "
@@ -273,9 +361,11 @@ def check_settled(waves, code, at):
 
 
 def supply_sources(waves):
-    return {"vdd": (decks.corner_parameter("vdd"), waves["i(vdd)"]),
-            "vrefh": (waves["v(vrefh_src)"], waves["i(vrefh)"]),
-            "vrefl": (waves["v(vrefl_src)"], waves["i(vrefl)"])}
+    """Every source of the whole transmitter as name -> (volts, amps); a missing one is an error."""
+    found = {"vdd": (decks.corner_parameter("vdd"), waves["i(vdd)"])}
+    for name in ("vrefh", "vrefl", "vpa"):
+        found[name] = (waves[f"v({SOURCES[name]})"], waves[f"i({name})"])
+    return found
 
 
 def drawn(waves, start, stop):
@@ -283,31 +373,44 @@ def drawn(waves, start, stop):
     return total
 
 
+def print_flows(waves, start, stop, label):
+    """Each source's delivered and absorbed energy over a window."""
+    for name, (volts, amps) in supply_sources(waves).items():
+        flow = measure.energy_flow(waves.t, volts, amps, start, stop)
+        print(f"{label}_{name}_delivered_pj = {flow.delivered * 1e12:.3f}")
+        print(f"{label}_{name}_absorbed_pj = {flow.absorbed * 1e12:.3f}")
+
+
 def after(times, start):
     return times[times > start]
 
 
 def pulse():
-    start, measured, plane, slope = search_start()
+    start, table, step_hz = search_start()
     vdd = decks.corner_parameter("vdd")
     # energy per pulse is judged at tt alone, so only there does the run hold READY and RECHARGE
     full = os.environ.get("SIGNOFF_CORNER") == "tt"
-    trig_at, stop = (TRIG_AT, PULSE_STOP) if full else (SHORT_TRIG_AT, SHORT_STOP)
+    first = TRIG_AT if full else SHORT_TRIG_AT
+    trigs = [first + trial * SPACING for trial in range(TRIALS)]
+    tail = PULSE_STOP - TRIG_AT if full else 0.0
+    stop = trigs[-1] + max(tail, BURST_DONE) + 1e-9
     # bit 9 selects the reference of C0, so its line is closed in READY and opens for SHARE
-    line = f"v(xtop.xcore.{'pre_hi9' if decks.code_bits(start)[9] else 'pre_lo9'})"
-    saves = ["v(RFOUT)", "v(xtop.drain)", "v(clk)", FIRE_LINE, line, *SUPPLIES, *settle_nodes(start), *UNIT_NODES, *UNIT_SUPPLIES]
-    waves, trials, kept = simulate(start, decks.GAUSSIAN, [trig_at], stop, saves, "pulse",
-                                   search={"plane": plane, "slope": slope},
-                                   paced=[(trig_at + PACE_FROM, trig_at + PACE_TO)])
+    line = f"v({CORE}.{'pre_hi9' if decks.code_bits(start)[9] else 'pre_lo9'})"
+    saves = ["v(RFOUT)", "v(xtop.drain)", "v(vpa)", "v(clk)", FIRE_LINE, ARM_LINE, line, *supply_saves(),
+             *settle_nodes(start), *UNIT_NODES, *UNIT_SUPPLIES]
+    waves, trials, kept = simulate(start, decks.GAUSSIAN, trigs, stop, saves, "pulse",
+                                   search={"table": table, "step_hz": step_hz, "tail": tail},
+                                   paced=[(trig + PACE_FROM, trig + PACE_TO) for trig in trigs])
     code = kept[1]
+    trig_at = trigs[kept[0] - 1]
     for trial, key, fc in trials:
         print(f"trial_{trial}_code = {key}")
-        print(f"trial_{trial}_chain_ghz = {fc / 1e9:.4f}")
+        print(f"trial_{trial}_rf_ghz = {fc / 1e9:.4f}")
     print(f"trials = {len(trials)}")
-    check_settled(waves, code, EN_AT)
-    if code not in measured:
-        measured |= decks.parse_sweep(decks.run(decks.slice_deck([code]), "slice_kept"), [code])
-    fc_slice = measured[code][0]
+    print(f"kept_trial = {kept[0]}")
+    # the banks sit on their references in READY, just before the kept pulse's SHARE
+    check_settled(waves, code, trig_at + SETTLED_BEFORE_SHARE)
+    fc_slice = table[code]
 
     rf = waves["v(RFOUT)"]
     edges = [waves[node] for node in UNIT_NODES]
@@ -321,7 +424,7 @@ def pulse():
     if burst[1] > waves.t[-1]:
         raise SystemExit(f"the run ends {(burst[1] - waves.t[-1]) * 1e9:.2f} ns before the burst has died")
     # Unit 0 is driven by the fire line's sharp edge and is about a fifth faster than the units
-    # after it, so the trimmed fc runs from unit 1. The whole chain's figure is printed too.
+    # after it, so the chain's fc runs from unit 1. The whole chain's figure is printed too.
     fc_chain = 30 / (2 * delays[1:].sum())
     print(f"code = {code}")
     print(f"start_code = {start}")
@@ -333,6 +436,7 @@ def pulse():
     print(f"delay_even_ps = {delays[0::2].mean() * 1e12:.2f}")
     print(f"delay_odd_ps = {delays[1::2].mean() * 1e12:.2f}")
     print(f"energy_pj = {measure.energy_into(waves.t, rf, 50.0, *burst) * 1e12:.4f}")
+    print_flows(waves, *burst, "burst")
 
     # droop of each unit's supply over its own firing, which C0 must hold below 80 mV
     dips = [np.interp(t0, waves.t, waves[node]) - measure.window(waves.t, waves[node], t0, burst[1])[1].min()
@@ -351,35 +455,48 @@ def pulse():
     else:
         print(f"rf_fc_ghz = {fc_rf / 1e9:.4f}")
         print(f"fc_error_pct = {100 * abs(fc_rf - TARGET) / TARGET:.3f}")
+        print(f"rf_chain_error_pct = {100 * (fc_rf - fc_chain) / fc_chain:.3f}")
         print(f"envelope_error_pct = {fit.error_pct:.3f}")
         print(f"envelope_fwhm_ns = {fit.fwhm * 1e9:.4f}")
+    drain_figures(waves, t0, delays, burst)
+    if full:
+        period_figures(waves, line, vdd, trig_at)
 
-    # drain half cycles, between crossings of the drain's running mean over one carrier period,
-    # because the drain's level climbs from its parked 0 V during the burst
+
+def drain_figures(waves, t0, delays, burst):
+    """Pull-down and release widths at the drain, its range, and the bias node's droop."""
+    drain = waves["v(xtop.drain)"]
+    delta = delays[1:].mean()
     try:
-        widths = measure.half_cycle_widths(waves.t, waves["v(xtop.drain)"], t0, t0 + 40 * delays.mean(),
-                                           period=2 * delays[1:].mean())
+        cycles = measure.half_cycles(waves.t, drain, t0, t0 + 40 * delta, period=2 * delta)
+        spread = measure.width_spread(cycles)
     except ValueError as error:
         print(f"# no drain half cycles: {error}")
     else:
-        for index, width in enumerate(widths):
-            print(f"drain_half_{index}_ps = {width * 1e12:.1f}")
-        print(f"drain_halves = {widths.size}")
-        print(f"drain_half_min_ps = {widths.min() * 1e12:.1f}")
-        print(f"drain_half_max_ps = {widths.max() * 1e12:.1f}")
-    if full:
-        period_figures(waves, line, vdd)
+        for index, (width, below) in enumerate(zip(cycles.widths, cycles.below)):
+            print(f"drain_{'pulldown' if below else 'release'}_{index}_ps = {width * 1e12:.1f}")
+        print(f"drain_halves = {cycles.widths.size}")
+        # over the half cycles whose swing exceeds half the largest
+        for name in ("pulldown", "release"):
+            print(f"{name}_mean_ps = {spread[name + '_mean'] * 1e12:.2f}")
+            print(f"{name}_std_ps = {spread[name + '_std'] * 1e12:.2f}")
+            print(f"{name}_std_pct = {100 * spread[name + '_std'] / delta:.2f}")
+    inside_t, inside = measure.window(waves.t, drain, *burst)
+    print(f"drain_min_v = {inside.min():.4f}")
+    print(f"drain_max_v = {inside.max():.4f}")
+    bias_t, bias = measure.window(waves.t, waves["v(vpa)"], *burst)
+    print(f"vpa_droop_mv = {(bias[0] - bias.min()) * 1e3:.2f}")
 
 
-def period_figures(waves, line, vdd):
-    """Energy drawn over one 250 ns period and the current that the 0.6 V reference must sink.
+def period_figures(waves, line, vdd, trig_at):
+    """Energy drawn over one 250 ns period, each source's share, and the host currents.
 
     The pulse event runs from trig to the end of RECHARGE (SHARE and four more clock cycles), and
     READY fills the rest of the period at the power of a settled window before trig, where only
-    the clock runs.
+    the clock runs. Each source counts only while it delivers.
     """
     rises = measure.crossings(waves.t, waves["v(clk)"], 0.5 * vdd, "rise")
-    opened = after(measure.crossings(waves.t, waves[line], 0.5 * vdd, "fall"), TRIG_AT)
+    opened = after(measure.crossings(waves.t, waves[line], 0.5 * vdd, "fall"), trig_at)
     if opened.size == 0:
         raise SystemExit(f"the precharge line {line} did not open after trig")
     try:
@@ -389,45 +506,74 @@ def period_figures(waves, line, vdd):
     closed = after(measure.crossings(waves.t, waves[line], 0.5 * vdd, "rise"), opened[0])
     if closed.size == 0 or closed[0] > recharge_end:
         raise SystemExit(f"the precharge line {line} did not close before the end of RECHARGE")
+    event = recharge_end - trig_at
+    rest = PERIOD - event
+    sources = supply_sources(waves)
     try:
-        ready = measure.quiet_power(waves.t, supply_sources(waves), QUIET_AT, QUIET_AT + QUIET_WINDOW)
-        period = measure.period_energy(drawn(waves, TRIG_AT, recharge_end), recharge_end - TRIG_AT, ready, PERIOD)
+        ready = measure.quiet_power(waves.t, sources, QUIET_AT, QUIET_AT + QUIET_WINDOW)
+        period = measure.period_energy(drawn(waves, trig_at, recharge_end), event, ready, PERIOD)
+        _, event_shares = measure.energy_drawn_total(waves.t, sources, trig_at, recharge_end)
+        _, ready_shares = measure.energy_drawn_total(waves.t, sources, QUIET_AT, QUIET_AT + QUIET_WINDOW)
     except ValueError as error:
         raise SystemExit(f"no energy per pulse: {error}")
-    print(f"event_ns = {(recharge_end - TRIG_AT) * 1e9:.3f}")
+    print(f"event_ns = {event * 1e9:.3f}")
     print(f"event_pj = {period.event * 1e12:.3f}")
     print(f"ready_uw = {ready * 1e6:.4f}")
     print(f"ready_pj = {period.rest * 1e12:.3f}")
     print(f"drawn_pj = {period.total * 1e12:.3f}")
+    for name in sources:
+        share = event_shares[name] + ready_shares[name] / QUIET_WINDOW * rest
+        print(f"drawn_{name}_pj = {share * 1e12:.3f}")
+    print_flows(waves, trig_at, recharge_end, "event")
+
+    # host currents over the period, the event's own and READY's scaled to the rest
+    def period_charge(amps):
+        quiet_t, quiet = measure.window(waves.t, amps, QUIET_AT, QUIET_AT + QUIET_WINDOW)
+        event_t, busy = measure.window(waves.t, amps, trig_at, recharge_end)
+        charge = np.trapezoid(busy, event_t) + np.trapezoid(quiet, quiet_t) / QUIET_WINDOW * rest
+        return charge, busy, quiet
 
     # positive: the host must sink it
-    quiet_t, quiet_sink = measure.window(waves.t, waves["i(vrefl)"], QUIET_AT, QUIET_AT + QUIET_WINDOW)
-    event_t, event_sink = measure.window(waves.t, waves["i(vrefl)"], TRIG_AT, recharge_end)
-    charge = (np.trapezoid(event_sink, event_t)
-              + np.trapezoid(quiet_sink, quiet_t) / QUIET_WINDOW * (PERIOD - (recharge_end - TRIG_AT)))
+    charge, busy, quiet = period_charge(waves["i(vrefl)"])
     print(f"vrefl_sink_avg_ua = {charge / PERIOD * 1e6:.3f}")
-    print(f"vrefl_sink_peak_ma = {max(event_sink.max(), quiet_sink.max()) * 1e3:.4f}")
+    print(f"vrefl_sink_peak_ma = {max(busy.max(), quiet.max()) * 1e3:.4f}")
+    # negative branch current: VPA delivers it
+    charge, busy, quiet = period_charge(-waves["i(vpa)"])
+    print(f"vpa_avg_ua = {charge / PERIOD * 1e6:.3f}")
+    print(f"vpa_peak_ma = {max(busy.max(), quiet.max()) * 1e3:.4f}")
+
+    # The shifters are precharged one group at a time once arm falls, so no window opens and
+    # RFOUT stays quiet; the energy of the ripple is printed beside RFOUT's largest swing there.
+    falls = after(measure.crossings(waves.t, waves[ARM_LINE], 0.5 * vdd, "fall"), trig_at)
+    if falls.size == 0 or falls[0] + ARM_WINDOW > waves.t[-1]:
+        raise SystemExit("arm did not fall inside the run after the pulse")
+    window_t, swing = measure.window(waves.t, waves["v(RFOUT)"], falls[0], falls[0] + ARM_WINDOW)
+    vdd_flow = measure.energy_flow(waves.t, *sources["vdd"], falls[0], falls[0] + ARM_BURST)
+    print(f"arm_fall_vdd_pj = {vdd_flow.delivered * 1e12:.3f}")
+    print(f"arm_fall_rfout_mv = {np.abs(swing).max() * 1e3:.3f}")
 
 
 def wake():
     code, _ = find_code()
     vdd = decks.corner_parameter("vdd")
+    core = "xcore"
+    unit_nodes, unit_supplies = chain_nodes(core)
     # 70 ns between trigs leaves the banks far less recharge time than 4 MHz does, so drift shows sooner
     spacing = 70e-9
     trigs = [EN_AT + n * spacing for n in range(5)]
     # a trig fires the chain at most 55 ns later, and the chain takes a few ns more
     stop = trigs[-1] + 65e-9
-    saves = ["v(en)", UNIT_NODES[0], UNIT_NODES[-1], UNIT_SUPPLIES[0], UNIT_SUPPLIES[-1], *settle_nodes(code)]
+    saves = ["v(en)", unit_nodes[0], unit_nodes[-1], unit_supplies[0], unit_supplies[-1], *settle_nodes(code, core)]
     # Each pulse fires about 50.5 ns after its trig (50.3 to 50.7 ns at the four corners), and the
     # chain takes 2.3 ns. The two pulses that are compared run with the bounded time step.
     paced = [(trigs[n] + 49.8e-9, trigs[n] + 53.6e-9) for n in (0, 4)]
-    waves = simulate(code, decks.GAUSSIAN, trigs, stop, saves, "wake", paced=paced)
-    check_settled(waves, code, EN_AT)
+    waves = simulate(code, decks.GAUSSIAN, trigs, stop, saves, "wake", paced=paced, whole=False)
+    check_settled(waves, code, EN_AT, core)
     en_at = measure.crossings(waves.t, waves["v(en)"], 0.5 * vdd, "rise")
     if len(en_at) == 0:
         raise SystemExit("en never rose")
-    t0 = after(measure.crossings(waves.t, waves[UNIT_NODES[0]], 0.5 * waves[UNIT_SUPPLIES[0]], "fall"), en_at[0])
-    t31 = after(measure.crossings(waves.t, waves[UNIT_NODES[-1]], 0.5 * waves[UNIT_SUPPLIES[-1]], "rise"), en_at[0])
+    t0 = after(measure.crossings(waves.t, waves[unit_nodes[0]], 0.5 * waves[unit_supplies[0]], "fall"), en_at[0])
+    t31 = after(measure.crossings(waves.t, waves[unit_nodes[-1]], 0.5 * waves[unit_supplies[-1]], "rise"), en_at[0])
     if len(t0) < 5 or len(t31) < 5:
         raise SystemExit(f"expected five pulses, saw {len(t0)} first-unit and {len(t31)} last-unit edges")
     fc = [31 / (2 * (t31[n] - t0[n])) for n in range(5)]
@@ -441,14 +587,18 @@ def sleep():
     # power-down throughout with the clock stopped. A 5 ns print step stopped the power-up ramp at tt
     # with "timestep too small" at refhi once the combiners grew, so it is 1 ns as in the other benches.
     stop = SLEEP_FROM + SLEEP_WINDOW
-    saves = [*SUPPLIES, *settle_nodes(SLEEP_CODE)]
+    saves = [*supply_saves(), *settle_nodes(SLEEP_CODE)]
     waves = simulate(SLEEP_CODE, decks.GAUSSIAN, [], stop, saves, "sleep", step="1n", awake=False)
     check_settled(waves, SLEEP_CODE, SLEEP_FROM)
+    sources = supply_sources(waves)
     try:
-        power = measure.quiet_power(waves.t, supply_sources(waves), SLEEP_FROM, stop, tolerance=0.02)
+        power = measure.quiet_power(waves.t, sources, SLEEP_FROM, stop, tolerance=0.02)
+        _, shares = measure.energy_drawn_total(waves.t, sources, SLEEP_FROM, stop)
     except ValueError as error:
         raise SystemExit(f"no power-down power: {error}")
     print(f"power_uw = {power * 1e6:.4f}")
+    for name, energy in shares.items():
+        print(f"power_{name}_uw = {energy / SLEEP_WINDOW * 1e6:.4f}")
 
 
 if __name__ == "__main__":

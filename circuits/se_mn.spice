@@ -1,8 +1,8 @@
 * sonedge output matching network, capacitors
-.subckt se_mn drain mid shunt pad vss
-xc1 drain vss cap_cmim w=7.9u l=7.9u $ 94 fF, the stacks put about 375 fF on the drain, 467 fF in all
-xc2 drain mid cap_cmim w=8.4u l=8.4u $ 107 fF across L1 puts the notch at 14 GHz
-xc3 mid shunt cap_cmim w=12.7u l=12.7u $ 244 fF series, blocks DC and sets the low-side slope
-xc4 shunt pad cap_cmim w=24.15u l=24.15u $ 875 fF series, steps 50 ohm down towards 35 ohm
-xc5 pad vss cap_cmim w=12.1u l=12.1u $ 221 fF, with the pad about 301 fF shunt at the output
+.subckt se_mn drain mid pad vss
+* The stacks and their wire give most of C1, and the pad is all of C5.
+xc1 drain vss cap_cmim w=8.11u l=8.11u $ 100 fF, keeps the drain under 1.25 V at ff_cold
+xc2 drain mid cap_cmim w=10.03u l=10.03u $ 153 fF, notch with L1 near 14 GHz
+xc3 mid vss cap_cmim w=21.83u l=21.83u $ 718 fF
+xc4 mid pad cap_cmim w=24.45u l=24.45u $ 901 fF
 .ends se_mn

@@ -17,7 +17,6 @@ module se_sequencer (
   output logic       share,
   output logic       arm,
   output logic       fire,
-  output logic       park,
   output logic       ready
 );
 
@@ -84,8 +83,7 @@ module se_sequencer (
   // These decodes are glitch-free because the Johnson code changes one bit per step.
   // arm holds through the first RECHARGE step, so fire falls half a cycle before arm and
   // the return edge has released every step shifter before its precharge opens.
-  assign arm  = state[0] & (state[2] | state[1]);
-  assign park = ~arm;
+  assign arm = state[0] & (state[2] | state[1]);
 
   // half-cycle steps
   always_ff @(negedge gated_clk or negedge awake)

@@ -5,158 +5,286 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
-UNITS = 32
 BITS = 4
+Y_PHASES = (0, 2, 4)
+X_PHASES = (1, 3, 5)
+# weight-1 stacks opened by each bit, and the driver paths that carry them (four stack gates a path)
+STACKS = {0: 1, 1: 2, 2: 4, 3: 8}
+PATH_GATES = 4
+# the last even unit with legs is 30; units 32 to 34 close the chain and open no window
+UNITS = 32
+SPAN = 3
+# Gaussian table at full amplitude, one entry per carrier cycle (the pull-down after unit 2c)
+GAUSSIAN16 = [1, 1, 3, 5, 8, 11, 13, 15, 15, 13, 11, 8, 5, 3, 1, 1]
+# design drain resistance of the matching network
+DRAIN_OHM = 65
+# estimated wire on the drain, as in se_top
+DRAIN_WIRE = "20f"
+BOND_OHM = 0.5
+BOND_HENRY = "1n"
+
+
+def inputs():
+    return [f"x{phase}" for phase in X_PHASES] + [f"y{phase}_{bit}" for phase in Y_PHASES for bit in range(BITS)]
+
+
+def y_paths(phase, bit):
+    """Gate nets of the Y paths of one combiner."""
+    count = max(1, STACKS[bit] // PATH_GATES)
+    if count == 1:
+        return [f"gy{phase}_{bit}"]
+    return [f"gy{phase}_{bit}{chr(ord('a') + index)}" for index in range(count)]
 
 
 def pa_level():
-    inputs = " ".join([f"x{phase}" for phase in range(6)] + [f"y{phase}_{bit}" for phase in range(6) for bit in range(BITS)])
-    lines = ["* sonedge PA: drivers, 90 weight-1 stacks and park; every input is a combiner's complement output",
-             f".subckt se_pa {inputs} park drain vpwr vss",
-             "xpark park drain vss se_pa_park"]
-    for phase in range(6):
-        alpha = phase % 2 == 0
-        closer = (phase + 1) % 6
-        lines.append(f"* phase {phase}, {'pull-down' if alpha else 'pull-up'}, closed by X{closer}")
+    lines = ["* sonedge PA: drivers, 45 weight-1 pull-down stacks and their dummies; every input is a combiner's complement output",
+             f".subckt se_pa {' '.join(inputs())} drain vpwr vss"]
+    for phase in Y_PHASES:
+        closer = phase + 1
+        lines.append(f"* phase {phase}, closed by X{closer}")
         for bit in range(BITS):
-            lines.append(f"xdy{phase}_{bit} y{phase}_{bit} gy{phase}_{bit} vpwr vss {'se_drive_y_alpha' if alpha else 'se_drive_y_beta'}")
+            paths = y_paths(phase, bit)
+            for gate in paths:
+                lines.append(f"xd{gate[1:]} y{phase}_{bit} {gate} vpwr vss se_drive_y")
+            if len(paths) == 1:
+                lines.append(f"xdd_y{phase}_{bit} y{phase}_{bit} vpwr vss se_drive_dummy")
+            stacks = STACKS[bit]
+            for gate in paths:
+                real = min(stacks, PATH_GATES)
+                stacks -= real
+                for index in range(real):
+                    lines.append(f"xs{gate[2:]}_{index} drain {gate} gx{closer} vss se_pa_n")
+                # dummy stacks give bits 0 and 1 the Y gate load of a full path
+                for index in range(real, PATH_GATES):
+                    lines.append(f"xl{gate[2:]}_{index} vss {gate} vss vss se_pa_n")
+    lines.append("* closing drivers; X of each odd phase closes the 15 stacks of the phase before")
+    for phase in X_PHASES:
+        lines += [f"xdx{phase} x{phase} gx{phase} vpwr vss se_drive_x",
+                  f"xdd_x{phase} x{phase} vpwr vss se_drive_dummy"]
+    lines.append("* estimated wiring")
+    for phase in Y_PHASES:
         for bit in range(BITS):
-            for index in range(2 ** bit):
-                if alpha:
-                    lines.append(f"xs{phase}_{bit}_{index} drain gy{phase}_{bit} gx{closer} vss se_pa_n")
-                else:
-                    lines.append(f"xs{phase}_{bit}_{index} drain gy{phase}_{bit} gx{closer} vpwr se_pa_p")
-        lines.append("* dummy stacks, so every Y driver sees eight stack gates")
-        for bit in range(BITS - 1):
-            for index in range(8 - 2 ** bit):
-                if alpha:
-                    lines.append(f"xl{phase}_{bit}_{index} vss gy{phase}_{bit} vss vss se_pa_n")
-                else:
-                    lines.append(f"xl{phase}_{bit}_{index} vpwr gy{phase}_{bit} vpwr vpwr se_pa_p")
-    lines.append("* closing drivers; X of each phase closes the stacks of the phase before")
-    for phase in range(6):
-        lines.append(f"xdx{phase} x{phase} gx{phase} vpwr vss {'se_drive_x_alpha' if phase % 2 else 'se_drive_x_beta'}")
+            lines += [f"cw_{gate} {gate} vss 5f" for gate in y_paths(phase, bit)]
+    lines += [f"cw_gx{phase} gx{phase} vss 15f" for phase in X_PHASES]
     lines.append(".ends se_pa")
     return lines
 
 
+def windows(delta, start):
+    """Window list per combiner: (open, close) in ps for the GAUSSIAN16 burst."""
+    table = {name: [] for name in inputs()}
+    for unit in range(UNITS):
+        begin, end = start + unit * delta, start + (unit + SPAN) * delta
+        phase = unit % 6
+        if unit % 2:
+            table[f"x{phase}"].append((begin, end))
+        else:
+            amplitude = GAUSSIAN16[unit // 2]
+            for bit in range(BITS):
+                if amplitude >> bit & 1:
+                    table[f"y{phase}_{bit}"].append((begin, end))
+    return table
+
 
 def pa_bench():
-    """PA and network on their own, fed with the windows of a 7.0 GHz Gaussian pulse."""
-    delta, start, edge = 71.43, 2500.0, 30.0
-    table = [1, 1, 1, 2, 2, 3, 4, 5, 7, 8, 10, 11, 13, 14, 15, 15, 15, 15, 14, 13, 11, 10, 8, 7, 5, 4, 3, 2, 2, 1, 1, 1]
-    stop, settle = 8500, 6985
-    lines = ["* sonedge PA drivers, stacks and matching network, Gaussian pulse at 7.0 GHz into 50 ohms",
+    """Drivers, stacks, network and bias feed, fed with the windows of the GAUSSIAN16 burst at 7.0 GHz."""
+    delta, start, edge = 1e12 / 14e9, 1000.0, 30.0
+    burst_end = start + (UNITS + SPAN) * delta
+    ring_from, ring_to = burst_end + 3000, burst_end + 10000
+    stop = ring_to
+    cycles = [(start + 2 * cycle * delta, start + (2 * cycle + 2) * delta) for cycle in range(len(GAUSSIAN16))]
+    lines = ["* sonedge PA drivers, stacks, matching network and VPA feed, GAUSSIAN16 burst at 7.0 GHz into 50 ohms",
              ".include ../circuits/levels/se_pa.spice",
              ".include ../circuits/levels/se_rf.spice",
              "vdd vdd 0 {vdd}",
              "vcomb vcomb 0 {vdd}",
+             "vpa vpa_src 0 {vrefl}",
+             "vhalf half 0 {vrefl}",
+             "* bond wire of VPA",
+             f"rbond vpa_src vpa_wire {BOND_OHM}",
+             f"lbond vpa_wire vpa {BOND_HENRY}",
              "rl rfout 0 50",
-             "xpa " + " ".join([f"x{phase}" for phase in range(6)] + [f"y{phase}_{bit}" for phase in range(6) for bit in range(BITS)])
-             + " park drain vdd 0 se_pa",
-             "xrf drain rfout 0 se_rf",
-             "* park released 2 ns before the first window and set 2 ns after the last",
-             f"vpark park 0 pwl(0 {{vdd}} 485p {{vdd}} 515p 0 {settle}p 0 {settle + 30}p {{vdd}})",
+             f"xpa {' '.join(inputs())} drain vdd 0 se_pa",
+             "xrf drain rfout vpa 0 se_rf",
+             f"cw_drain drain 0 {DRAIN_WIRE}",
              "* combiner outputs as inverters on their own supply, low for each window; the PWL is their input"]
-    for phase in range(6):
-        for bit in (None, 0, 1, 2, 3):
-            units = [unit for unit in range(UNITS) if unit % 6 == phase and (bit is None or (table[unit] >> bit) & 1)]
-            if phase == 2 and bit is None:
-                units.append(32)
-            name = f"x{phase}" if bit is None else f"y{phase}_{bit}"
-            points = ["0 0"]
-            for unit in units:
-                begin, end = start + unit * delta, start + (unit + 3) * delta
-                points += [f"{begin - edge / 2:.1f}p 0", f"{begin + edge / 2:.1f}p {{vdd}}", f"{end - edge / 2:.1f}p {{vdd}}", f"{end + edge / 2:.1f}p 0"]
-            lines += [f"vs_{name} s_{name} 0 pwl({' '.join(points)})",
-                      f"xmp_{name} {name} s_{name} vcomb vcomb sg13_lv_pmos w=1.0u l=0.13u",
-                      f"xmn_{name} {name} s_{name} 0 0 sg13_lv_nmos w=0.5u l=0.13u"]
-    gates = " ".join(f"v(xpa.gy{phase}_3) v(xpa.gx{phase})" for phase in range(6))
+    for name, spans in windows(delta, start).items():
+        points = ["0 0"]
+        for begin, end in spans:
+            points += [f"{begin - edge / 2:.1f}p 0", f"{begin + edge / 2:.1f}p {{vdd}}", f"{end - edge / 2:.1f}p {{vdd}}", f"{end + edge / 2:.1f}p 0"]
+        lines += [f"vs_{name} s_{name} 0 pwl({' '.join(points)})",
+                  f"xmp_{name} {name} s_{name} vcomb vcomb sg13_lv_pmos w=2.4u l=0.13u",
+                  f"xmn_{name} {name} s_{name} 0 0 sg13_lv_nmos w=1.2u l=0.13u"]
     lines += [".option method=gear reltol=1e-4",
-              f".save v(rfout) v(drain) v(vdd) i(vdd) {gates}",
-              f".tran 0.5p {stop}p 0 2p",
+              ".save v(rfout) v(drain) v(vpa) v(vpa_src) v(half) v(vdd) i(vdd) i(vpa)",
+              f".tran 0.5p {stop:.0f}p 0 2p",
               ".control", "run",
-              "* drawn_pj is the drivers', stacks' and park's energy from VDD; the combiner stand-ins sit on vcomb",
-              "* a source that absorbs counts as zero",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata waves.txt v(rfout) v(drain) v(vpa)",
+              "* energy from each source, counting only the instants at which it delivers; what it absorbs is printed apart",
               "let p_out = v(rfout)*v(rfout)/50",
               "let p_vdd = -v(vdd)*i(vdd)",
-              "let p_drawn = (p_vdd + abs(p_vdd))/2",
-              f"meas tran e_out integ p_out from=515p to={stop}p",
-              f"meas tran e_drawn integ p_drawn from=515p to={stop}p",
-              f"meas tran rf_max max v(rfout) from=515p to={stop}p",
-              f"meas tran rf_min min v(rfout) from=515p to={stop}p",
-              f"meas tran drain_max max v(drain) from=515p to={settle}p",
-              f"meas tran drain_min min v(drain) from=515p to={settle}p",
-              f"meas tran drain_mean avg v(drain) from={start + 10 * delta:.0f}p to={start + 22 * delta:.0f}p",
+              "let p_vpa = -v(vpa_src)*i(vpa)",
+              "let p_vdd_in = (p_vdd + abs(p_vdd))/2",
+              "let p_vdd_back = (abs(p_vdd) - p_vdd)/2",
+              "let p_vpa_in = (p_vpa + abs(p_vpa))/2",
+              "let p_vpa_back = (abs(p_vpa) - p_vpa)/2",
+              "let e_out = 0", "let e_vdd = 0", "let e_vdd_back = 0", "let e_vpa = 0", "let e_vpa_back = 0",
+              f"meas tran e_out integ p_out from={start - 500:.0f}p to={stop:.0f}p",
+              f"meas tran e_vdd integ p_vdd_in from={start - 500:.0f}p to={stop:.0f}p",
+              f"meas tran e_vdd_back integ p_vdd_back from={start - 500:.0f}p to={stop:.0f}p",
+              f"meas tran e_vpa integ p_vpa_in from={start - 500:.0f}p to={stop:.0f}p",
+              f"meas tran e_vpa_back integ p_vpa_back from={start - 500:.0f}p to={stop:.0f}p",
+              "if e_out > 0 and e_vdd > 0 and e_vpa > 0",
               "let energy_pj = e_out*1e12",
-              "let drawn_pj = e_drawn*1e12",
+              "let vdd_delivered_pj = e_vdd*1e12",
+              "let vdd_absorbed_pj = e_vdd_back*1e12",
+              "let vpa_delivered_pj = e_vpa*1e12",
+              "let vpa_absorbed_pj = e_vpa_back*1e12",
+              "print energy_pj vdd_delivered_pj vdd_absorbed_pj vpa_delivered_pj vpa_absorbed_pj",
+              "end",
+              "* drain and output during the burst",
+              "let rf_max = 0", "let rf_min = 0", "let d_max = 0", "let d_min = 1",
+              f"meas tran rf_max max v(rfout) from={start:.0f}p to={stop:.0f}p",
+              f"meas tran rf_min min v(rfout) from={start:.0f}p to={stop:.0f}p",
+              f"meas tran d_max max v(drain) from={start:.0f}p to={burst_end + 1000:.0f}p",
+              f"meas tran d_min min v(drain) from={start:.0f}p to={burst_end + 1000:.0f}p",
+              "if rf_max > 0 and rf_min < 0 and d_max > d_min",
               "let rfout_peak_v = max(rf_max, -rf_min)",
-              "let drain_mean_v = drain_mean",
-              "print energy_pj drawn_pj rfout_peak_v drain_mean_v",
-              "* overlap of a pull-down and a pull-up of neighbouring phases, both gates 0.4 V past threshold",
-              "linearize v(vdd) " + gates,
-              "let vsup = v(vdd)[0]",
-              "let both = 0*time"]
-    for phase in range(0, 6, 2):
-        up = phase + 1
-        lines.append(f"let both = both + (v(xpa.gy{phase}_3) gt 0.4)*(v(xpa.gx{up}) gt 0.4)"
-                     f"*(v(xpa.gy{up}_3) lt vsup-0.4)*(v(xpa.gx{(up + 1) % 6}) lt vsup-0.4)")
-    lines += ["let overlap_ps = mean(both gt 0)*(time[length(time)-1] - time[0])*1e12",
-              "print overlap_ps",
+              "let drain_max_v = d_max",
+              "let drain_min_v = d_min",
+              "print rfout_peak_v drain_min_v drain_max_v",
+              "end",
+              "* bias node: dip below its starting level over the burst, ring well after it, and the coils' mean drop over cycles 6 to 9",
+              "let b_start = 0", "let b_min = 0", "let b_top = 0", "let b_bottom = 1", "let d_mean = 0", "let b_mean = 0",
+              f"meas tran b_start find v(vpa) at={start - 100:.0f}p",
+              f"meas tran b_min min v(vpa) from={start:.0f}p to={ring_from:.0f}p",
+              f"meas tran b_top max v(vpa) from={ring_from:.0f}p to={ring_to:.0f}p",
+              f"meas tran b_bottom min v(vpa) from={ring_from:.0f}p to={ring_to:.0f}p",
+              f"meas tran d_mean avg v(drain) from={cycles[6][0]:.1f}p to={cycles[9][1]:.1f}p",
+              f"meas tran b_mean avg v(vpa) from={cycles[6][0]:.1f}p to={cycles[9][1]:.1f}p",
+              "if b_start > 0 and b_min > 0 and b_top >= b_bottom and d_mean > 0",
+              "let bias_droop_mv = (b_start - b_min)*1e3",
+              "let bias_ring_mv = (b_top - b_bottom)*1e3",
+              "let coil_drop_mv = (b_mean - d_mean)*1e3",
+              "let bias_total_mv = bias_droop_mv + coil_drop_mv",
+              "print bias_droop_mv bias_ring_mv coil_drop_mv bias_total_mv",
+              "end",
+              "* time the drain spends below VPA in each carrier cycle of the strong part (cycles 4 to 11)",
+              "let level = v(drain) - v(half)",
+              "let fell = 0", "let width_min = 1", "let width_max = 0", "let width_count = 0",
+              "let i = 1",
+              "while i < length(time)",
+              f"if time[i] > {cycles[4][0]:.1f}e-12 and time[i] < {cycles[11][1] + 400:.1f}e-12",
+              "if level[i-1] > 0 and level[i] <= 0",
+              "let fell = time[i-1] + (time[i] - time[i-1])*level[i-1]/(level[i-1] - level[i])",
+              "end",
+              "if level[i-1] < 0 and level[i] >= 0 and fell > 0",
+              "let crossing = time[i-1] + (time[i] - time[i-1])*level[i-1]/(level[i-1] - level[i])",
+              "let width_min = min(width_min, crossing - fell)",
+              "let width_max = max(width_max, crossing - fell)",
+              "let width_count = width_count + 1",
+              "let fell = 0",
+              "end",
+              "end",
+              "let i = i + 1",
+              "end",
+              "if width_count >= 7",
+              "let half_width_min_ps = width_min*1e12",
+              "let half_width_max_ps = width_max*1e12",
+              "let half_width_spread_ps = (width_max - width_min)*1e12",
+              "print width_count half_width_min_ps half_width_max_ps half_width_spread_ps",
+              "end",
               ".endc", ".end"]
     return lines
-
 
 
 def driver_bench():
-    """One path of each kind from a three-unit window into its real stacks, drain held at mid-supply."""
-    start, width, edge = 1000.0, 200.0, 30.0
-    paths = {"alpha_y": ("se_drive_y_alpha", "rise"), "beta_y": ("se_drive_y_beta", "fall"),
-             "alpha_x": ("se_drive_x_beta", "rise"), "beta_x": ("se_drive_x_alpha", "fall")}
-    lines = ["* sonedge PA driver paths, a 200 ps window (three unit delays at 7.5 GHz) into real stacks",
-             "vdd vdd 0 {vdd}",
-             "vcomb vcomb 0 {vdd}",
-             "vdrain drain 0 {vdd/2}",
+    """Each PA path from a real combiner into its real stacks, windows of 200 and 214 ps."""
+    starts, widths, edge = (1000.0, 2700.0), (200.0, 214.0), 30.0
+    stop = 4400
+    # a Y combiner of bit 3 feeds two paths; one of bit 0 feeds a path and a dummy input
+    combiners = {"y": ["xd_y_a wn_y gy vpwr 0 se_drive_y", "xd_y_b wn_y gy_b vpwr 0 se_drive_y"],
+                 "y0": ["xd_y0 wn_y0 gy0 vpwr 0 se_drive_y", "xdd_y0 wn_y0 vpwr 0 se_drive_dummy"],
+                 "x": ["xd_x wn_x gx vpwr 0 se_drive_x", "xdd_x wn_x vpwr 0 se_drive_dummy"]}
+    lines = ["* sonedge PA driver paths from real combiners into real stacks, windows of 200 and 214 ps (three unit delays at 7.5 and 7.0 GHz)",
+             "vdd vpwr 0 {vdd}",
+             "vstep vstep 0 {vdd}",
+             "vbias bias 0 {vrefl}",
              "vmid mid 0 {vdd/2}",
-             "* combiner output as an inverter, low for the window",
-             f"vs s 0 pwl(0 0 {start - edge / 2:.0f}p 0 {start + edge / 2:.0f}p {{vdd}} {start + width - edge / 2:.0f}p {{vdd}} {start + width + edge / 2:.0f}p 0)",
-             "xmp win s vcomb vcomb sg13_lv_pmos w=4u l=0.13u",
-             "xmn win s 0 0 sg13_lv_nmos w=2u l=0.13u"]
-    for name, (cell, _) in paths.items():
-        lines.append(f"xd_{name} win g_{name} vdd 0 {cell}")
-    lines += [f"xl_alpha_y{index} drain g_alpha_y vdd 0 se_pa_n" for index in range(8)]
-    lines += [f"xl_beta_y{index} drain g_beta_y 0 vdd se_pa_p" for index in range(8)]
-    lines += [f"xl_alpha_x{index} drain 0 g_alpha_x vdd se_pa_p" for index in range(15)]
-    lines += [f"xl_beta_x{index} drain vdd g_beta_x 0 se_pa_n" for index in range(15)]
+             "* drains held at VPA through the network's drain resistance and shunt capacitance"]
+    for path in combiners:
+        lines += [f"rdrain_{path} bias drain_{path} {DRAIN_OHM}", f"cdrain_{path} drain_{path} 0 400f"]
+    lines.append("* steps into the legs through inverters of the step shifter's output size; each leg and its amplitude gate open one window")
+    for path in combiners:
+        for index, (begin, width) in enumerate(zip(starts, widths)):
+            leg = f"{path}{index}"
+            lines += [f"vs_{leg} s_in_{leg} 0 pwl(0 {{vdd}} {begin - edge:.0f}p {{vdd}} {begin:.0f}p 0)",
+                      f"vd_{leg} d_in_{leg} 0 pwl(0 0 {begin + width - edge:.0f}p 0 {begin + width:.0f}p {{vdd}})",
+                      f"xmps_{leg} s_{leg} s_in_{leg} vstep vstep sg13_lv_pmos w=2.4u l=0.13u",
+                      f"xmns_{leg} s_{leg} s_in_{leg} 0 0 sg13_lv_nmos w=1.0u l=0.13u",
+                      f"xmpd_{leg} d_{leg} d_in_{leg} vstep vstep sg13_lv_pmos w=2.4u l=0.13u",
+                      f"xmnd_{leg} d_{leg} d_in_{leg} 0 0 sg13_lv_nmos w=1.0u l=0.13u",
+                      f"xleg_{leg} w_{leg} s_{leg} d_{leg} vpwr 0 se_leg",
+                      f"xamp_{leg} g_{leg} w_{leg} vpwr vpwr 0 se_amp"]
+            # the leg's other three amplitude gates feed other combiners
+            lines += [f"xamp_{leg}_{bit} g_{leg}_{bit} w_{leg} vpwr vpwr 0 se_amp" for bit in range(1, BITS)]
+        lines += [f"xpts_{path} g_{path}0 g_{path}1 vpwr vpwr vpwr vpwr wn_{path} vpwr 0 se_pts", f"cw_wn_{path} wn_{path} 0 2f"]
+        lines += combiners[path]
+    lines.append("* stacks: a window opens the Y devices with the closing devices on, and closes them with the Y devices on")
+    lines += [f"xs_y{index} drain_y gy vpwr 0 se_pa_n" for index in range(PATH_GATES)]
+    lines += [f"xs_yb{index} drain_y gy_b vpwr 0 se_pa_n" for index in range(PATH_GATES)]
+    lines += ["xs_bit0 drain_y0 gy0 vpwr 0 se_pa_n"] + [f"xl_bit0_{index} 0 gy0 0 0 se_pa_n" for index in range(1, PATH_GATES)]
+    lines += [f"xs_x{index} drain_x vpwr gx 0 se_pa_n" for index in range(15)]
+    lines += ["* estimated wiring, as in se_pa", "cw_gy gy 0 5f", "cw_gy_b gy_b 0 5f", "cw_gy0 gy0 0 5f", "cw_gx gx 0 15f"]
     lines += [".option method=gear reltol=1e-4",
-              ".save v(win) v(mid) " + " ".join(f"v(g_{name})" for name in paths),
-              ".tran 0.2p 1700p",
+              ".save v(mid) v(wn_y) v(wn_y0) v(wn_x) v(gy) v(gy0) v(gx)",
+              f".tran 0.2p {stop}p",
               ".control", "run",
-              "meas tran in_start when v(win)=v(mid) fall=1",
-              "meas tran in_end when v(win)=v(mid) rise=1"]
-    for name, (_, edge_dir) in paths.items():
-        back = "fall" if edge_dir == "rise" else "rise"
-        lines += [f"meas tran {name}_s when v(g_{name})=v(mid) {edge_dir}=1",
-                  f"meas tran {name}_e when v(g_{name})=v(mid) {back}=1",
-                  f"let latency_{name}_ps = ({name}_s - in_start)*1e12",
-                  f"let window_{name}_ps = ({name}_e - {name}_s)*1e12",
-                  f"print latency_{name}_ps window_{name}_ps"]
-    lines += ["* 20 to 80 % edges at the gates",
               "let edge_low = v(mid)[0]*0.4",
               "let edge_high = v(mid)[0]*1.6"]
-    for name, (_, edge_dir) in paths.items():
-        first, last = ("edge_low", "edge_high") if edge_dir == "rise" else ("edge_high", "edge_low")
-        lines += [f"meas tran {name}_a when v(g_{name})=$&{first} {edge_dir}=1",
-                  f"meas tran {name}_b when v(g_{name})=$&{last} {edge_dir}=1",
-                  f"let edge_{name}_ps = ({name}_b - {name}_a)*1e12"]
-    lines += ["print " + " ".join(f"edge_{name}_ps" for name in paths)]
-    lines += ["let gap_after_pullup_ps = latency_alpha_y_ps - latency_alpha_x_ps",
-              "let gap_after_pulldown_ps = latency_beta_y_ps - latency_beta_x_ps",
-              "let duty_skew_ps = latency_beta_x_ps + latency_beta_y_ps - latency_alpha_x_ps - latency_alpha_y_ps",
-              "print gap_after_pullup_ps gap_after_pulldown_ps duty_skew_ps",
-              ".endc", ".end"]
+    gates = {"y": ("gy", "rise"), "y0": ("gy0", "rise"), "x": ("gx", "fall")}
+    for index, width in enumerate(widths):
+        a, b = (starts[index] - 300, starts[index] + 1500)
+        span = f"from={a:.0f}p to={b:.0f}p"
+        suffix = "" if index == 0 else f"_{width:.0f}"
+        for path, (gate, opening) in gates.items():
+            closing = "fall" if opening == "rise" else "rise"
+            tag = f"{path}{index}"
+            lines += [f"let {name}_{tag} = 0" for name in ("in_open", "in_close", "open", "close")]
+            lines += [f"meas tran in_open_{tag} when v(wn_{path})=v(mid) fall=1 {span}",
+                      f"meas tran in_close_{tag} when v(wn_{path})=v(mid) rise=1 {span}",
+                      f"meas tran open_{tag} when v({gate})=v(mid) {opening}=1 {span}",
+                      f"meas tran close_{tag} when v({gate})=v(mid) {closing}=1 {span}"]
+        check = " and ".join(f"close_{path}{index} > open_{path}{index} and open_{path}{index} > in_open_{path}{index}"
+                             f" and in_close_{path}{index} > in_open_{path}{index}" for path in gates)
+        lines += [f"if {check}"]
+        if index == 0:
+            lines += ["let y_latency_ps = (open_y0 - in_open_y0)*1e12",
+                      "let x_latency_ps = (open_x0 - in_open_x0)*1e12",
+                      "let y_x_skew_ps = y_latency_ps - x_latency_ps",
+                      "let y_bit0_latency_ps = (open_y00 - in_open_y00)*1e12",
+                      "let y_bit_skew_ps = y_bit0_latency_ps - y_latency_ps",
+                      "print y_latency_ps x_latency_ps y_x_skew_ps y_bit0_latency_ps y_bit_skew_ps"]
+        lines += [f"let window_y{suffix}_pct = 100*(close_y{index} - open_y{index})/(in_close_y{index} - in_open_y{index})",
+                  f"let window_x{suffix}_pct = 100*(close_x{index} - open_x{index})/(in_close_x{index} - in_open_x{index})",
+                  f"let combiner_window{suffix}_ps = (in_close_y{index} - in_open_y{index})*1e12",
+                  f"print window_y{suffix}_pct window_x{suffix}_pct combiner_window{suffix}_ps",
+                  "end"]
+    lines.append("* 20 to 80 % edges at the gates, first window")
+    edges = {"edge_y_open": ("gy", "rise"), "edge_y_close": ("gy", "fall"), "edge_x_open": ("gx", "fall"), "edge_x_close": ("gx", "rise")}
+    span = f"from={starts[0] - 300:.0f}p to={starts[0] + 1500:.0f}p"
+    for name, (gate, direction) in edges.items():
+        first, last = ("edge_low", "edge_high") if direction == "rise" else ("edge_high", "edge_low")
+        lines += [f"let {name}_a = 0", f"let {name}_b = 0",
+                  f"meas tran {name}_a when v({gate})=$&{first} {direction}=1 {span}",
+                  f"meas tran {name}_b when v({gate})=$&{last} {direction}=1 {span}",
+                  f"if {name}_b > {name}_a and {name}_a > 0",
+                  f"let {name}_ps = ({name}_b - {name}_a)*1e12",
+                  f"print {name}_ps",
+                  "end"]
+    lines += [".endc", ".end"]
     return lines
-
 
 
 def generate(write):

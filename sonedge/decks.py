@@ -1,16 +1,19 @@
 """ngspice decks of the transmitter benches, and running them."""
 
+import math
 import os
 import re
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["se_slice", "se_chain", "se_pa", "se_rf", "se_core", "se_top"]
+LEVELS = ["se_slice", "se_chain", "se_pa", "se_rf", "se_core", "se_core_wake", "se_top"]
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SEQUENCER = ROOT / "build" / "logic" / "se_sequencer.spice"
 UNITS = 32
 BITS = 4
+# four amplitude bits per carrier cycle, one cycle per even unit
+CYCLES = UNITS // 2
 # edge of the precharge, share and fire lines
 LINE_EDGE_PS = 50
 # three lead-in slices, the measured pair, one load slice
@@ -22,9 +25,18 @@ FAILED = re.compile(r"^\s*(Error|ERROR|Fatal)\b(?!: measure)|simulation\(s\) abo
 # with the references 5 ns later; 20 ns for all three together runs.
 RAMP = 20e-9
 RESET_RELEASE = 25e-9
+# The step is held near 150 ps until the supplies, the reset release and the first bank charge are
+# past. A 1 ns step in that window sent Newton off to hundreds of volts and then to NaN at ss_cold
+# with mismatch, and the PSP models start every retry from the NaN, so the run never recovers.
+POWER_UP_PACED = 40e-9
+POWER_UP_PACE_HZ = 1e9
 
-# Gaussian amplitude table at full amplitude, unit 0 to 31
-GAUSSIAN = [1, 1, 1, 2, 2, 3, 4, 5, 7, 8, 10, 11, 13, 14, 15, 15, 15, 15, 14, 13, 11, 10, 8, 7, 5, 4, 3, 2, 2, 1, 1, 1]
+# VPA's bond wire
+BOND_OHM = 0.5
+BOND_HENRY = 1e-9
+
+# Gaussian amplitude table at full amplitude, carrier cycle 0 to 15 (sigma of three cycles)
+GAUSSIAN = [1, 1, 3, 5, 8, 11, 13, 15, 15, 13, 11, 8, 5, 3, 1, 1]
 
 
 def environment():
@@ -83,19 +95,28 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value}" for time, (_, value) in zip(times, points)) + ")"
 
 
-def powered_up():
+def powered_up(with_pa=True):
     """Supplies, references through 100 ohm and rst_n for a transient that starts with uic from 0 V.
 
-    Every supply and reference ramps together, and rst_n is held low through the ramp.
+    Every supply and reference ramps together, rst_n is held low through the ramp, and a pacer
+    bounds the time step until POWER_UP_PACED. VPA, the
+    PA drain's 0.6 V bias, comes from the host at the level of the 0.6 V reference through its
+    bond wire.
     """
     vdd = "{vdd}"
     lines = []
     for source, node, value in (("vdd", "vpwr", vdd), ("vhi", "host_hi", vdd),
                                 ("vrefh", "vrefh_src", "{vrefh}"), ("vrefl", "vrefl_src", "{vrefl}")):
         lines.append(f"{source} {node} 0 {pwl([(0, 0), (RAMP, value)])}")
+    if with_pa:
+        lines += [f"vpa vpa_src 0 {pwl([(0, 0), (RAMP, '{vrefl}')])}",
+                  f"rbond vpa_src vpa_wire {BOND_OHM:g}", f"lbond vpa_wire vpa {BOND_HENRY:g}"]
     lines += ["rrefh vrefh_src refhi 100", "rrefl vrefl_src reflo 100",
               f"vrst rst_src 0 {pwl([(0, 0), (RESET_RELEASE, 0), (RESET_RELEASE + 1e-10, vdd)])}",
               "rrst rst_src rst_n 100"]
+    # time-step pacer on its own node, as over the firing window
+    lines += [f"bpace_up pace_up 0 v = ((time < {POWER_UP_PACED:.6g}) ? sin({2 * math.pi * POWER_UP_PACE_HZ:.6e}*time) : 0)",
+              "cpace_up pace_up 0 1p"]
     return lines
 
 
@@ -104,7 +125,10 @@ def code_bits(code):
 
 
 def amp_bits(table):
-    return [(table[unit] >> bit) & 1 for unit in range(UNITS) for bit in range(BITS)]
+    """amp[4c+b] is bit b of carrier cycle c."""
+    if len(table) != CYCLES or any(not 0 <= value < 1 << BITS for value in table):
+        raise ValueError(f"an amplitude table holds {CYCLES} values of 0 to {(1 << BITS) - 1}, got {table}")
+    return [(table[cycle] >> bit) & 1 for cycle in range(CYCLES) for bit in range(BITS)]
 
 
 def slice_deck(codes, share_ns=4.0, step_ps=20, tail_ns=2.0, reload=True):

@@ -11,6 +11,8 @@ from scipy.optimize import OptimizeWarning, curve_fit
 Gap = namedtuple("Gap", "size lower upper")
 StepStats = namedtuple("StepStats", "mean min")
 PeriodEnergy = namedtuple("PeriodEnergy", "event rest total")
+Flow = namedtuple("Flow", "delivered absorbed")
+HalfCycles = namedtuple("HalfCycles", "widths below swings")
 
 DIRECTIONS = {"rise": 1, "fall": -1, "both": 0}
 
@@ -177,17 +179,13 @@ def rf_fc(t, v, fraction=0.5):
     return 1.0 / (2.0 * half_periods.mean())
 
 
-def half_cycle_widths(t, v, start, stop, period=None):
-    """Widths of the half cycles of v between start and stop, each from one crossing
-    of v's mean level to the next.
-
-    Without a period the level is v's mean over the whole window. With one, it is the
-    running mean over one period, which follows a level that drifts during a burst.
-    """
+def _level_crossings(t, v, start, stop, period):
+    """Crossings of v's mean level between start and stop, their directions, and the grid and
+    deviation from that level on which they were found."""
     window_t, window_v = window(t, v, start, stop)
     if period is None:
         level = _trapezoid(window_t, window_v) / (window_t[-1] - window_t[0])
-        times = crossings(window_t, window_v, level)
+        grid, deviation = window_t, window_v - level
     else:
         if not period > 0.0 or 2.0 * period > window_t[-1] - window_t[0]:
             raise ValueError(f"a period of {period:g} s does not fit twice in the window {start:g} to {stop:g} s")
@@ -197,10 +195,50 @@ def half_cycle_widths(t, v, start, stop, period=None):
         running = np.convolve(sampled, np.full(64, 1.0 / 64.0), mode="same")
         # the running mean is not whole within half a period of either end
         inner = slice(32, grid.size - 32)
-        times = crossings(grid[inner], sampled[inner] - running[inner], 0.0)
+        grid, deviation = grid[inner], sampled[inner] - running[inner]
+    times, directions, _ = _crossings(grid, deviation, 0.0)
     if times.size < 2:
         raise ValueError(f"{times.size} crossings of the mean level, a half cycle needs 2")
+    return times, directions, grid, deviation
+
+
+def half_cycle_widths(t, v, start, stop, period=None):
+    """Widths of the half cycles of v between start and stop, each from one crossing
+    of v's mean level to the next.
+
+    Without a period the level is v's mean over the whole window. With one, it is the
+    running mean over one period, which follows a level that drifts during a burst.
+    """
+    times, _, _, _ = _level_crossings(t, v, start, stop, period)
     return np.diff(times)
+
+
+def half_cycles(t, v, start, stop, period=None):
+    """The half cycles of v about its mean level, as HalfCycles(widths, below, swings).
+
+    below is true for a half cycle under the level (a pull-down at the PA drain), and swings
+    holds each half cycle's largest distance from the level.
+    """
+    times, directions, grid, deviation = _level_crossings(t, v, start, stop, period)
+    swings = np.array([np.max(np.abs(deviation[(grid >= first) & (grid <= last)]), initial=0.0)
+                       for first, last in zip(times[:-1], times[1:])])
+    return HalfCycles(np.diff(times), directions[:-1] < 0, swings)
+
+
+def width_spread(cycles, fraction=0.5):
+    """Mean and standard deviation of the pull-down and the release widths, over the half cycles
+    whose swing exceeds fraction of the largest, as a dict of four numbers."""
+    if not 0.0 < fraction < 1.0:
+        raise ValueError(f"fraction must lie between 0 and 1, not {fraction}")
+    strong = cycles.swings > fraction * cycles.swings.max()
+    figures = {}
+    for name, side in (("pulldown", cycles.below), ("release", ~cycles.below)):
+        widths = cycles.widths[strong & side]
+        if widths.size < 2:
+            raise ValueError(f"{widths.size} strong {name} half cycles, at least 2 are needed")
+        figures[f"{name}_mean"] = float(widths.mean())
+        figures[f"{name}_std"] = float(widths.std(ddof=1))
+    return figures
 
 
 # Gaussian envelope
@@ -295,23 +333,43 @@ def energy_into(t, v, resistance, start=None, stop=None):
     return _trapezoid(*window(t, v**2 / resistance, start, stop))
 
 
-def energy_drawn(t, volts, amps, start, stop):
-    """Energy delivered by a source, E = -integral of v i dt, never below zero.
+def _positive_part(t, y):
+    """Integral of max(y, 0), with y linear between samples."""
+    y0, y1 = y[:-1], y[1:]
+    dt = np.diff(t)
+    both = np.where((y0 >= 0.0) & (y1 >= 0.0), dt * (y0 + y1) / 2.0, 0.0)
+    # a segment that changes sign keeps the triangle on its positive side
+    mixed = (y0 > 0.0) != (y1 > 0.0)
+    high = np.maximum(y0, y1)
+    span = np.abs(y1 - y0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        part = np.where(mixed & (span > 0.0), dt * high * high / (2.0 * span), 0.0)
+    return float(np.sum(both) + np.sum(np.where(mixed & (high > 0.0), part, 0.0)))
 
-    amps is the ngspice branch current i(Vname), which flows into the positive
-    terminal, so a delivering source has negative current. A source that
-    absorbs energy over the window gives 0 rather than a credit.
+
+def energy_flow(t, volts, amps, start, stop):
+    """Energy that a source delivers and absorbs over a window, each counted only at the instants
+    at which it flows that way, as Flow(delivered, absorbed), both zero or positive.
+
+    amps is the ngspice branch current i(Vname), which flows into the positive terminal, so a
+    delivering source has negative current.
     """
     t, amps = trace(t, amps, "current")
     volts = np.asarray(volts, dtype=float)
     if volts.ndim == 0:
         volts = np.full_like(t, float(volts))
     _, volts = trace(t, volts, "voltage")
-    return max(_trapezoid(*window(t, -volts * amps, start, stop)), 0.0)
+    window_t, power = window(t, -volts * amps, start, stop)
+    return Flow(_positive_part(window_t, power), _positive_part(window_t, -power))
+
+
+def energy_drawn(t, volts, amps, start, stop):
+    """Energy delivered by a source over a window; what it absorbs is never a credit."""
+    return energy_flow(t, volts, amps, start, stop).delivered
 
 
 def energy_drawn_total(t, sources, start, stop):
-    """Total energy drawn from several sources, given as name -> (volts, amps)."""
+    """Total energy drawn from several sources, given as name -> (volts, amps), and each one's share."""
     if not sources:
         raise ValueError("no sources")
     drawn = {name: energy_drawn(t, volts, amps, start, stop) for name, (volts, amps) in sources.items()}

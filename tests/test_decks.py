@@ -7,17 +7,25 @@ def test_code_bits_lsb_first():
     assert decks.code_bits(0b1000000011) == [1, 1, 0, 0, 0, 0, 0, 0, 0, 1]
 
 
-def test_amp_bits_unit_major():
-    table = [0] * 32
+def test_amp_bits_cycle_major():
+    table = [0] * 16
     table[1] = 0b1010
+    table[15] = 0b0001
     bits = decks.amp_bits(table)
-    assert len(bits) == 128
+    assert len(bits) == 64
     assert bits[4:8] == [0, 1, 0, 1]
-    assert sum(bits) == 2
+    assert bits[60:64] == [1, 0, 0, 0]
+    assert sum(bits) == 3
+
+
+@pytest.mark.parametrize("table", [[0] * 32, [0] * 15, [16] + [0] * 15, [-1] + [0] * 15])
+def test_amp_bits_refuses_a_wrong_table(table):
+    with pytest.raises(ValueError):
+        decks.amp_bits(table)
 
 
 def test_gaussian_table_peaks_in_the_middle():
-    assert len(decks.GAUSSIAN) == 32
+    assert len(decks.GAUSSIAN) == 16
     assert max(decks.GAUSSIAN) == 15
     assert decks.GAUSSIAN == decks.GAUSSIAN[::-1]
 
@@ -84,8 +92,16 @@ def test_pwl_refuses_times_out_of_order(points):
 
 def test_powered_up_ramps_every_supply_and_holds_reset():
     lines = decks.powered_up()
-    ramps = [line for line in lines if line.split()[0] in ("vdd", "vhi", "vrefh", "vrefl")]
-    assert len(ramps) == 4
+    ramps = [line for line in lines if line.split()[0] in ("vdd", "vhi", "vrefh", "vrefl", "vpa")]
+    assert len(ramps) == 5
     assert all(line.split()[3] == "pwl(0" for line in ramps)
     reset = next(line for line in lines if line.startswith("vrst"))
     assert f"{decks.RESET_RELEASE:.6g} 0" in reset and decks.RESET_RELEASE > decks.RAMP
+
+
+def test_powered_up_paces_past_the_reset_release():
+    pacer = next(line for line in decks.powered_up() if line.startswith("bpace_up"))
+    assert f"time < {decks.POWER_UP_PACED:.6g}" in pacer
+    assert decks.POWER_UP_PACED > decks.RESET_RELEASE
+    # the window holds whole periods, so the pacer ends at zero
+    assert abs(decks.POWER_UP_PACED * decks.POWER_UP_PACE_HZ - round(decks.POWER_UP_PACED * decks.POWER_UP_PACE_HZ)) < 1e-9

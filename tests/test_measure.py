@@ -309,11 +309,36 @@ def test_energy_drawn_sign_convention():
     assert measure.energy_drawn(t, 1.2, -delivering, 0.0, 1e-9) == 0.0
 
 
-def test_energy_drawn_nets_over_the_window():
+def test_energy_drawn_counts_only_the_instants_that_deliver():
+    # 10 mA out for the first half, 4 mA back in for the second: what flows back is no credit
     t = np.linspace(0.0, 1e-9, 1001)
     amps = np.where(t < 0.5e-9, -10e-3, 4e-3)
-    assert measure.energy_drawn(t, 1.0, amps, 0.0, 1e-9) == pytest.approx(6e-3 * 0.5e-9, rel=2e-3)
+    assert measure.energy_drawn(t, 1.0, amps, 0.0, 1e-9) == pytest.approx(10e-3 * 0.5e-9, rel=2e-3)
     assert measure.energy_drawn(t, 1.0, amps, 0.6e-9, 1e-9) == 0.0
+
+
+def test_energy_flow_of_a_source_that_delivers_and_absorbs():
+    # a 0.6 V source carrying one period of a 2 mA sine: 1/pi of 1.2 mW ns each way, nothing net
+    t = np.linspace(0.0, 1e-9, 2001)
+    amps = -2e-3 * np.sin(2 * np.pi * t / 1e-9)
+    flow = measure.energy_flow(t, 0.6, amps, 0.0, 1e-9)
+    expected = 0.6 * 2e-3 * 1e-9 / np.pi
+    assert flow.delivered == pytest.approx(expected, rel=1e-4)
+    assert flow.absorbed == pytest.approx(expected, rel=1e-4)
+    # three quarters of the period: one full lobe out, half a lobe back
+    flow = measure.energy_flow(t, 0.6, amps, 0.0, 0.75e-9)
+    assert flow.delivered == pytest.approx(expected, rel=1e-4)
+    assert flow.absorbed == pytest.approx(expected / 2, rel=1e-3)
+    # swapping the current's sign swaps the two
+    swapped = measure.energy_flow(t, 0.6, -amps, 0.0, 0.75e-9)
+    assert swapped.delivered == pytest.approx(flow.absorbed) and swapped.absorbed == pytest.approx(flow.delivered)
+
+
+def test_energy_flow_splits_a_segment_at_its_zero():
+    # two samples, power from +1 W to -3 W over 4 s: a quarter of the segment delivers
+    flow = measure.energy_flow([0.0, 4.0], 1.0, [-1.0, 3.0], 0.0, 4.0)
+    assert flow.delivered == pytest.approx(0.5)
+    assert flow.absorbed == pytest.approx(4.5)
 
 
 def test_energy_drawn_total():
@@ -550,3 +575,37 @@ def test_clock_steps_counts_from_the_opening_edge():
 def test_clock_steps_refuses_garbled_edges(rises, opened, cycles, message):
     with pytest.raises(ValueError, match=message):
         measure.clock_steps(rises, opened, cycles)
+
+
+# Drain half cycles
+
+def test_half_cycles_tell_pull_downs_from_releases():
+    # 60 ps under a 0.6 V level and 80 ps over it, with the middle cycles twice as deep; the
+    # running mean's grid of a 64th of a period puts each crossing within about 2 ps
+    t = np.linspace(0.0, 2.8e-9, 28001)
+    period = 140e-12
+    phase = np.mod(t, period)
+    depth = np.where((t > 0.9e-9) & (t < 1.9e-9), 0.4, 0.2)
+    v = 0.6 + np.where(phase < 60e-12, -depth, depth * 60 / 80)
+    cycles = measure.half_cycles(t, v, 0.2e-9, 2.6e-9, period=period)
+    assert np.all(np.abs(cycles.widths[cycles.below] - 60e-12) < 3e-12)
+    assert np.all(np.abs(cycles.widths[~cycles.below] - 80e-12) < 3e-12)
+    assert cycles.swings.max() == pytest.approx(0.4, rel=0.2)
+    spread = measure.width_spread(cycles)
+    assert spread["pulldown_mean"] == pytest.approx(60e-12, abs=3e-12)
+    assert spread["release_mean"] == pytest.approx(80e-12, abs=3e-12)
+    assert spread["pulldown_std"] < 1e-12
+
+
+def test_width_spread_reads_only_the_strong_half_cycles():
+    widths = np.array([90e-12, 70e-12, 60e-12, 80e-12, 64e-12, 76e-12, 40e-12, 100e-12])
+    below = np.array([True, False] * 4)
+    swings = np.array([0.1, 0.1, 1.0, 1.0, 0.9, 0.9, 0.1, 0.1])
+    spread = measure.width_spread(measure.HalfCycles(widths, below, swings))
+    assert spread["pulldown_mean"] == pytest.approx(62e-12)
+    assert spread["release_mean"] == pytest.approx(78e-12)
+    assert spread["pulldown_std"] == pytest.approx(np.std([60e-12, 64e-12], ddof=1))
+    with pytest.raises(ValueError, match="strong"):
+        measure.width_spread(measure.HalfCycles(widths, below, np.array([1.0] + [0.1] * 7)))
+    with pytest.raises(ValueError, match="fraction"):
+        measure.width_spread(measure.HalfCycles(widths, below, swings), fraction=1.5)

@@ -27,10 +27,10 @@ xdut clk rst_n en trig
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + phi0 phi1 phi2 phi3 phi4 phi5 phi6 phi7 phi8 phi9
 + plo0 plo1 plo2 plo3 plo4 plo5 plo6 plo7 plo8 plo9
-+ share arm fire park ready vdd 0 se_sequencer
++ share arm fire ready vdd 0 se_sequencer
 
 .options method=gear reltol=1e-4
-.save v(en) v(fire) v(arm) v(park) v(share) v(ready) v(phi1) v(plo0) v(plo1)
+.save v(en) v(fire) v(arm) v(share) v(ready) v(phi1) v(plo0) v(plo1)
 .tran 50p 150n
 
 * SLEEP levels before en
@@ -38,7 +38,6 @@ xdut clk rst_n en trig
 .meas tran sleep_pre_lo1_v find v(plo1) at=15n
 .meas tran sleep_pre_lo0_v find v(plo0) at=15n
 .meas tran sleep_share_v find v(share) at=15n
-.meas tran sleep_park_v find v(park) at=15n
 
 * pulse timing
 .meas tran t_en when v(en)={vdd/2} rise=1
@@ -66,6 +65,5 @@ xdut clk rst_n en trig
 .meas tran ready_pre_hi1_v find v(phi1) at=145n
 .meas tran ready_pre_lo1_v find v(plo1) at=145n
 .meas tran ready_share_v find v(share) at=145n
-.meas tran ready_park_v find v(park) at=145n
 
 .end

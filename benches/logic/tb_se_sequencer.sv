@@ -12,12 +12,12 @@ module tb_se_sequencer;
   logic [9:0] code = 10'b10_1100_1010;
   wire        clk;
   wire  [9:0] pre_hi, pre_lo;
-  wire        share, arm, fire, park, ready;
+  wire        share, arm, fire, ready;
 
   se_sequencer dut (
     .clk(clk), .rst_n(rst_n), .en(en), .trig(trig), .code(code),
     .pre_hi(pre_hi), .pre_lo(pre_lo), .share(share), .arm(arm),
-    .fire(fire), .park(park), .ready(ready)
+    .fire(fire), .ready(ready)
   );
 
   // host clock
@@ -41,7 +41,7 @@ module tb_se_sequencer;
   realtime en_to_fire_min = 1.0e9, en_to_fire_max = 0.0;
 
   wire        pre_any = |{pre_hi, pre_lo};
-  wire [24:0] outputs = {pre_hi, pre_lo, share, arm, fire, park, ready};
+  wire [23:0] outputs = {pre_hi, pre_lo, share, arm, fire, ready};
 
   task automatic fail(input string what);
     failures++;
@@ -115,7 +115,6 @@ module tb_se_sequencer;
     #1.25;
     forever begin
       if ($isunknown(outputs)) fail($sformatf("an output is unknown: %b", outputs));
-      if (park !== ~arm) fail("park is not the complement of arm");
       #1;
     end
   end
@@ -192,15 +191,15 @@ module tb_se_sequencer;
 
   task automatic check_sleep(input string label);
     checks++;
-    if (share !== 1'b0 || arm !== 1'b0 || fire !== 1'b0 || park !== 1'b1 || ready !== 1'b0 ||
+    if (share !== 1'b0 || arm !== 1'b0 || fire !== 1'b0 || ready !== 1'b0 ||
         pre_hi !== code || pre_lo !== ~code)
-      fail($sformatf("%s: not at SLEEP levels (share %b arm %b fire %b park %b ready %b pre_hi %b pre_lo %b)",
-                     label, share, arm, fire, park, ready, pre_hi, pre_lo));
+      fail($sformatf("%s: not at SLEEP levels (share %b arm %b fire %b ready %b pre_hi %b pre_lo %b)",
+                     label, share, arm, fire, ready, pre_hi, pre_lo));
   endtask
 
   task automatic check_ready(input string label);
     checks++;
-    if (share !== 1'b0 || arm !== 1'b0 || fire !== 1'b0 || park !== 1'b1 || ready !== 1'b1 ||
+    if (share !== 1'b0 || arm !== 1'b0 || fire !== 1'b0 || ready !== 1'b1 ||
         pre_hi !== code || pre_lo !== ~code)
       fail($sformatf("%s: not at READY levels", label));
   endtask

@@ -7,14 +7,14 @@ module tb_se_sequencer_reset;
   logic       clk, rst_n, en, trig;
   logic [9:0] code;
   wire  [9:0] pre_hi, pre_lo;
-  wire        share, arm, fire, park, ready;
-  wire [24:0] outputs = {pre_hi, pre_lo, share, arm, fire, park, ready};
+  wire        share, arm, fire, ready;
+  wire [23:0] outputs = {pre_hi, pre_lo, share, arm, fire, ready};
   logic       clock_on = 1'b0;
 
   se_sequencer dut (
     .clk(clk), .rst_n(rst_n), .en(en), .trig(trig), .code(code),
     .pre_hi(pre_hi), .pre_lo(pre_lo), .share(share), .arm(arm),
-    .fire(fire), .park(park), .ready(ready)
+    .fire(fire), .ready(ready)
   );
 
   int unknown_outputs = 0;
@@ -36,7 +36,7 @@ module tb_se_sequencer_reset;
     unknown_outputs += count;
     if (count != 0)
       $display("FAIL %0t ps: %s: %0d unknown outputs (%b)", $time, label, count, outputs);
-    if (share !== 1'b0 || arm !== 1'b0 || fire !== 1'b0 || park !== 1'b1 ||
+    if (share !== 1'b0 || arm !== 1'b0 || fire !== 1'b0 ||
         ready !== awake_expected || pre_hi !== code || pre_lo !== ~code) begin
       failures++;
       $display("FAIL %0t ps: %s: wrong levels", $time, label);

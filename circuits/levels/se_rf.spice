@@ -1,11 +1,11 @@
-* sonedge RF output: matching network, coils and pad
-.subckt se_rf drain rfout vss
-xmn drain mid shunt rfout vss se_mn
-xcoils drain mid shunt vss se_coils
+* sonedge RF output: matching network, coils, VPA decoupling and pad
+.subckt se_rf drain rfout vpa vss
+xmn drain mid rfout vss se_mn
+xcoils drain mid vpa se_coils
+xbias vpa vss se_bias
 xpad rfout bondpad
 
 * estimated wiring
 cw_pad rfout vss 80f
 cw_mid mid vss 5f
-cw_shunt shunt vss 5f
 .ends se_rf

@@ -95,3 +95,17 @@ The `pulse` and `wake` benches now pace their firing windows at 25 GHz and use K
 With four stages on vddd (tap, buffer, then an inverter beside a pass gate, then the outputs), the start steps of even and odd units drifted apart from -22 ps at ss_hot to +29 ps at ff_cold. Scaling every device by 1.6 moved the skew almost equally at every corner, and the spread between ss_hot and ff_cold stayed at 35 to 43 ps; much of it comes from the fixed tap, whose rise minus fall changes by 14 ps between those corners. Cross-coupled inverters on the outputs (0.4/0.2 µm) or on the split nodes fought every edge and made the skew worse at low vddd (+70 and +118 ps at ff_cold and 0.7 V). Driving the shifter's pull-down source from the stop output, so that each step depended on both router outputs, still left 19 to 48 ps at the shifter node. All of these were one-off router decks at tt, ss_hot and ff_cold on the schematic.
 
 The router now has a small first buffer after the tap (0.52/0.235 µm) and a second buffer of 1.08/0.4 µm before the split, and even units start through the inverter side of the split and odd units through the pass gate. The first buffer's NMOS width sets how much of the tap's drift reaches the split, and the second buffer's PMOS width centres the skew. The `router` bench gives start-step skews of +1.4 to +2.6 ps at tt, +2.2 to +2.4 ps at ss_hot and -2.2 to -0.9 ps at ff_cold over the band (three vddd values at each corner, about 5.9 to 8.2 GHz). The stop steps drive only dummy gates and are 72 to 89 ps apart.
+
+## Push-pull PA without a DC path at the drain
+
+The first window path had NMOS pull-down stacks for the even phases and PMOS pull-up stacks for the odd phases, 30 combiners and 30 driver paths, and a weak park device that held the drain at ground between pulses. The drain had no DC path, so its mean while firing was set by the balance of the two kinds of stack, and it moved with the corner. In the clean-clone CI run of 8cd636e (schematic) the whole transmitter delivered 0.756 pJ at tt, 1.530 pJ at ff_cold, 0.071 pJ at ss_hot (envelope error 27.8 %) and 0.098 pJ at ss_cold (envelope error 30.9 %, RFOUT at 6.792 GHz), for 91.7 pJ drawn at tt. The `pa` bench with ideal windows gave 0.335 pJ at ss_hot. The three attempts that kept the push-pull stacks (larger drivers, a follower park, a network reoptimized over the MIM corners) showed that this PA could not reach 1.0 pJ at ss_hot within the energy budget. They did not show that the row is out of reach.
+
+The PA now has NMOS pull-down stacks only, for the even phases, closed by the X windows of the odd phases. The drain is biased at 0.6 V from its own pin, VPA, through the network's two coils, which carry it back up after each pull-down. Half the combiners, legs and driver paths, the PMOS stacks, the park device and the park line went with the change.
+
+## Power-up ramp stopped on a NaN at refhi
+
+At ss_cold every mismatch sample of the `pulse` bench stopped in the power-up of one of its search pulses with "timestep too small" at refhi (`signoff sim signoff/sonedge.toml pulse --corner ss_cold --samples 3` on acf2ab5, at 11.0, 23.7 and 24.3 ns), while the nominal run passed. refhi is a bystander. It is the first node in the deck that no source holds, and ngspice names the first node that fails its convergence test, which is every node once the solution is NaN.
+
+We followed sample 1 at its failing code (841) in a one-off deck from 0 ns, with a wrapper around the PSP model's evaluation that logged the node voltages of every Newton iteration. The step from 11.05 ns had grown to 0.98 ns, the print step, and Newton did not converge on it. Over 66 of its 100 iterations (itl4) the combiner, PA driver and sequencer nodes swung to tens and hundreds of volts, by iteration 72 they reached 1e12 V, and from then on the solution was NaN. The step was cut again and again down to 1.25e-21 s, but every retry started from the NaN, because the PSP models read the last iterate, so the run could not recover. Whether a run meets a 1 ns step at such a moment depends on the sample and the code, which is why the nominal runs passed and the second pulse of a code search could stop where its first ran through. The failing deck of sample 2 ran through with a maximum step of 0.6 ns, and also with rshunt=1e12, which changes the step history as well.
+
+A second pacer now holds the step under about 150 ps from 0 to 40 ns, which covers the ramp, the reset release at 25 ns and the first charge of the banks. It is a 1 GHz sine on its own capacitor, like the one over the firing window, so it reaches the pulse, wake and sleep benches alike. In one-off runs to 80 and 100 ns, the failing codes of samples 1, 2 and 3 ran through with it, and the nominal ss_cold pulse took 110 s of CPU to 100 ns against 72 s without it. With the pacer, `signoff sim signoff/sonedge.toml pulse --samples 3` ran every search to its end at ss_cold (one to three whole pulses a run, 8 to 21 minutes) and at ss_hot (two or three, 15 to 24 minutes). At tt it moved no figure of the `pulse` bench beyond the drawn energy, 91.707 against 91.710 pJ, and cost about a minute a pulse.

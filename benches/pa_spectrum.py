@@ -17,6 +17,8 @@ from sonedge.waves import read_wrdata  # noqa: E402
 
 PRR = 4e6
 LOAD_OHM = 50.0
+# The limit's band edges belong to the band below them, so the line at 6.0 GHz is held to the
+# 3.8 to 6.0 GHz limit and counts as out of band, while 8.5 GHz is in band.
 BAND_LOW = 6.0e9
 BAND_HIGH = 8.5e9
 # lines up to 20 GHz; the limit is flat above 10.6 GHz and the burst's edges fall off well before
@@ -27,7 +29,7 @@ def margins(path):
     waves = read_wrdata(path)
     f = harmonics(PRR, TOP)
     psd = train_psd_dbm_per_mhz(waves.t, waves["v(rfout)"], LOAD_OHM, PRR, f)
-    low = f < BAND_LOW
+    low = f <= BAND_LOW
     high = f > BAND_HIGH
     return mask_margin_db(f[low], psd[low]), mask_margin_db(f[high], psd[high])
 

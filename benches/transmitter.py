@@ -333,6 +333,9 @@ CORE = "xtop.xcore"
 UNIT_NODES, UNIT_SUPPLIES = chain_nodes(CORE)
 SOURCES = {"vdd": "vpwr", "vrefh": "vrefh_src", "vrefl": "vrefl_src", "vpa": "vpa_src"}
 ARM_LINE = f"v({CORE}.arm)"
+# bit 3 Y gates of phase 0 and the closing gates that X_1 drives
+GATE_Y = f"v({CORE}.xpa.gy0_3a)"
+GATE_X = f"v({CORE}.xpa.gx1)"
 
 
 def supply_saves(whole=True):
@@ -396,7 +399,7 @@ def pulse():
     stop = trigs[-1] + max(tail, BURST_DONE) + 1e-9
     # bit 9 selects the reference of C0, so its line is closed in READY and opens for SHARE
     line = f"v({CORE}.{'pre_hi9' if decks.code_bits(start)[9] else 'pre_lo9'})"
-    saves = ["v(RFOUT)", "v(xtop.drain)", "v(vpa)", "v(clk)", FIRE_LINE, ARM_LINE, line, *supply_saves(),
+    saves = ["v(RFOUT)", "v(xtop.drain)", "v(vpa)", "v(clk)", FIRE_LINE, ARM_LINE, GATE_Y, GATE_X, line, *supply_saves(),
              *settle_nodes(start), *UNIT_NODES, *UNIT_SUPPLIES]
     waves, trials, kept = simulate(start, decks.GAUSSIAN, trigs, stop, saves, "pulse",
                                    search={"table": table, "step_hz": step_hz, "tail": tail},
@@ -459,6 +462,7 @@ def pulse():
         print(f"envelope_error_pct = {fit.error_pct:.3f}")
         print(f"envelope_fwhm_ns = {fit.fwhm * 1e9:.4f}")
     drain_figures(waves, t0, delays, burst)
+    gate_figures(waves, delays, burst, vdd)
     if full:
         period_figures(waves, line, vdd, trig_at)
 
@@ -486,6 +490,26 @@ def drain_figures(waves, t0, delays, burst):
     print(f"drain_max_v = {inside.max():.4f}")
     bias_t, bias = measure.window(waves.t, waves["v(vpa)"], *burst)
     print(f"vpa_droop_mv = {(bias[0] - bias.min()) * 1e3:.2f}")
+
+
+def gate_figures(waves, delays, burst, vdd):
+    """Window widths and the edges that form and end the half cycles, at the stack gates."""
+    width = 3 * delays[1:].mean()
+    try:
+        gate_t, gate_y = measure.window(waves.t, waves[GATE_Y], *burst)
+        _, gate_x = measure.window(waves.t, waves[GATE_X], *burst)
+        windows_y = measure.pulse_widths(gate_t, gate_y, 0.5 * vdd)
+        windows_x = measure.pulse_widths(gate_t, gate_x, 0.5 * vdd, high=False)
+        rises = measure.edge_times(gate_t, gate_y, 0.2 * vdd, 0.8 * vdd, "rise")
+        falls = measure.edge_times(gate_t, gate_x, 0.2 * vdd, 0.8 * vdd, "fall")
+    except ValueError as error:
+        raise SystemExit(f"no windows at the stack gates: {error}")
+    print(f"gate_y_windows = {windows_y.size}")
+    print(f"gate_y_window_min_pct = {100 * windows_y.min() / width:.2f}")
+    print(f"gate_x_windows = {windows_x.size}")
+    print(f"gate_x_window_min_pct = {100 * windows_x.min() / width:.2f}")
+    print(f"gate_y_rise_max_ps = {rises.max() * 1e12:.2f}")
+    print(f"gate_x_fall_max_ps = {falls.max() * 1e12:.2f}")
 
 
 def period_figures(waves, line, vdd, trig_at):

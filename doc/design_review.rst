@@ -205,8 +205,10 @@ where a bench already measures the case its figure is given.
        start step, as proposed, cannot turn off: the step swings only to vddd (0.65 V at ff_cold)
        against a 1.32 V VDD.
      - ``logic`` bench (fire falls half a cycle before arm); ``pulse`` bench at tt, where VDD
-       gave 0.34 pJ over those 4 ns. When arm then falls, every shifter node is precharged at once
-       and the legs race, which drew 16.7 pJ within 2 ns; that is open (``signoff/pending``).
+       gave 0.34 pJ over those 4 ns. When arm then fell, every shifter node was precharged at once
+       and the legs raced, which drew 16.7 pJ within 2 ns. The shifters are now precharged three
+       units at a time in chain order (``se_order``), and the ``combiner`` bench counts no window
+       after arm falls at tt, ss_hot and ff_cold.
    * - The X drivers carry 15 closing gates and the Y drivers only 2^b stacks, so X is the slowest
        path and a pull-down opens 37 to 124 ps before the pull-up before it closes.
      - high
@@ -218,8 +220,10 @@ where a bench already measures the case its figure is given.
        3δ less one inverter delay, and the stacks of the leg and the combiner change its width
        by amounts that do not track δ.
      - high
-     - Open. The X windows at the combiner output are 95 to 97 % of 3δ at tt and 89.5 to 93 % at
-       ss_hot (``combiner`` bench); a stop with the start's delay is being sized.
+     - The leg is now a NOR2 of d_k and s_(k+3), so the window opens one shifter inverter
+       earlier, and its NMOS on s sets how much of that inverter the window keeps. The combiner
+       outputs are 95.5 to 100 % of 3δ at tt, ss_hot and ff_cold (``combiner`` bench). Router
+       mismatch still spreads the widths by 20 to 28 ps at ss_hot (design failure notes).
      - ``combiner`` bench, window widths at tt, ss_hot and ff_cold.
    * - The chain is about 1 mm long and a combiner's six legs span most of it; unmatched routes
        would skew the latency along the chain by about 1.5 ps a unit and move RFOUT's fc by about
@@ -243,5 +247,60 @@ where a bench already measures the case its figure is given.
    * - park holds the drain at VSS, so unit 0's pull-down moves nothing, and the pulse ends high
        after unit 31, which gives park a second step in RECHARGE.
      - low
-     - Not changed: unit 0 and unit 31 carry amplitude 1 in the Gaussian table.
+     - The park device is gone: the coils hold the drain at VPA between pulses.
      - ``pulse`` bench, drain half cycles.
+
+Review of the NMOS output stacks on a coil-biased drain
+-------------------------------------------------------
+
+The push-pull PA of the first window path could not deliver 1 pJ at the slow corners, so the plan
+moved to NMOS pull-down stacks only, with the drain biased at 0.6 V through the network's coils from
+a pin of its own, VPA. The change was reviewed by one reviewer who had the specification, the locked
+limits and the plan; the review worked by reading, and nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Y paths of bits 0 to 3 drive 1, 2, 4 and 8 stacks. Padding every path to eight stacks puts
+       36 % of the gate charge on dummies, and per-bit drivers came out 10 to 37 ps late at
+       ss_hot, so the coils' drop and the bias droop take 1.2 pJ down to about 0.85 pJ at ss_hot.
+     - high
+     - One Y driver cell (``se_drive_y``) drives four stack gates on every path: bit 3 is two
+       paths from its combiner, bit 1 carries two dummy stacks and bit 0 three, and every
+       combiner output drives two driver inputs (``se_drive_dummy`` where the bit has one path).
+       The X driver (``se_drive_x``) into 15 closing gates is matched to it.
+     - ``driver`` bench at tt, ss_hot, ff_cold and ss_cold: RESULT_DRIVER. ``pa`` bench at the four
+       corners: RESULT_PA. ``pulse_energy`` at every corner: RESULT_PULSE.
+   * - The burst draws 12 to 20 pC from the bias node, whose decap rings with the bond wire at
+       about 680 MHz, and the ring reaches RFOUT at about -85 dBm in 1 MHz below 1.6 GHz.
+     - medium
+     - The bias node (``se_bias``) is decoupled by MIM behind a damping resistance near the square
+       root of L/C of its feed. Every bench feeds VPA through the bond wire.
+     - ``pa`` bench prints the ring 3 to 10 ns after the burst: RESULT_RING. The ``pa`` bench also
+       prints the train's mask margins below 6.0 GHz and above 8.5 GHz: RESULT_MASK. The ``mask``
+       row waits for the model (``signoff/pending``).
+   * - With the PA on VREFL, the burst pulls VREFL down and the next SHARE samples it about 10 mV
+       low, which moves back-to-back pulses by 80 to 170 MHz at ff_cold.
+     - medium
+     - The PA drain is biased from its own pin, VPA; VREFL carries no PA current.
+     - ``wake`` bench at every corner (wake_fc_drift); ``pulse`` bench prints VPA's average and
+       peak current: RESULT_VPA.
+   * - The benches' CPU budget does not fit: the budgets add up to about 250 CPU minutes, and the
+       measured figures to 330 to 400.
+     - medium
+     - The wake bench simulates only what its rows see (no combiners, drivers, PA or network); the
+       pulse bench runs its search trials as pulses of one transient instead of whole runs;
+       the power-up is paced so that no sample crashes.
+     - Clean-clone run of ``.ci/run``: RESULT_CI.
+   * - Energy drawn netted each source over the period, so a source that delivers and absorbs is
+       credited with what it absorbs.
+     - low
+     - Each source counts only the instants at which it delivers (``sonedge.measure.energy_flow``).
+     - ``tests/test_measure.py`` (a source carrying one period of a sine delivers and absorbs
+       1/π of its peak power times the period each way); the ``pulse`` bench prints each source's
+       delivered and absorbed energy: RESULT_FLOW.

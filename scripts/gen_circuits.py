@@ -94,7 +94,7 @@ def phase_units(phase):
 Y_PHASES = (0, 2, 4)
 X_PHASES = (1, 3, 5)
 COMBINERS = [f"y{phase}_{bit}" for phase in Y_PHASES for bit in range(BITS)] + [f"x{phase}" for phase in X_PHASES]
-# every window starts one shifter after its unit fires and closes at the shifter three units on
+# every window opens at its unit's shifter node and closes at the step three units on
 SPAN = 3
 # the precharge of the step shifters ripples down the chain in groups of this many units
 GROUP = 3
@@ -143,16 +143,16 @@ def window_path(vpwr, vss, arm, step_names, combiners=True):
     # amplitude bit changes the load or the timing of a step.
     lines.append("* window legs, one a unit, each into four amplitude gates")
     for unit in range(UNITS):
-        lines.append(f"xleg{unit} w{unit} s{unit} d{unit + SPAN} {vpwr} {vss} se_leg")
+        lines.append(f"xleg{unit} w{unit} d{unit} s{unit + SPAN} {vpwr} {vss} se_leg")
         for bit in range(BITS):
             # an odd unit's bit 0 gate is its X gate, and the other three switch beside it as loads
             amp = f"amp{amp_index(unit, bit)}" if unit % 2 == 0 else vpwr
             lines.append(f"xamp{unit}_{bit} {leg_output(unit, bit)} w{unit} {amp} {vpwr} {vss} se_amp")
-    lines.append("* dummy legs: d_0 to d_2 close no window and s_32 to s_34 open none")
+    lines.append("* dummy legs: s_0 to s_2 close no window and d_32 to d_34 open none")
     for unit in range(SPAN):
-        lines.append(f"xdummy_d{unit} wd{unit} {vss} d{unit} {vpwr} {vss} se_leg")
+        lines.append(f"xdummy_s{unit} ws{unit} {vpwr} s{unit} {vpwr} {vss} se_leg")
     for unit in range(UNITS, CHAIN):
-        lines.append(f"xdummy_s{unit} ws{unit} s{unit} {vss} {vpwr} {vss} se_leg")
+        lines.append(f"xdummy_d{unit} wd{unit} d{unit} {vpwr} {vpwr} {vss} se_leg")
     if combiners:
         lines.append("* combiners; every PA path starts from the complement output")
         for name in COMBINERS:
@@ -210,8 +210,8 @@ def combiner_bench():
     """The chain on its own supply capacitors, routers, and the whole window path of the core."""
     count = CHAIN
     lines = ["* sonedge routers, step shifters, precharge order, window legs and combiners on the 35-unit chain",
-             "* vddd gives about 7.0 GHz at ff_cold, tt and ss_hot (ss_cold takes the ss_hot value)",
-             ".param vddd={vdd > 1.3 ? 0.81 : (vdd < 1.17 ? 0.95 : 0.87)}",
+             "* vddd gives about 7.0 GHz at ff_cold, tt and ss_hot in the slice deck (ss_cold takes the ss_hot value)",
+             ".param vddd={vdd > 1.3 ? 0.845 : (vdd < 1.17 ? 0.985 : 0.906)}",
              ".param amp=1",
              "vdd vpwr 0 {vdd}",
              "vss vss 0 0",
@@ -242,9 +242,9 @@ def combiner_bench():
     def stop_of(unit):
         return f"same{unit}" if unit % 2 == 0 else f"opp{unit}"
 
-    lines.append("* amplitude 15 on every carrier cycle, then 0 on every one")
+    lines.append("* amplitude 15 on every carrier cycle, then 8 (bit 3 alone) on every one")
     for index in range(AMP_BITS):
-        lines.append(f"vamp{index} amp{index} 0 {{amp*vdd}}")
+        lines.append(f"vamp{index} amp{index} 0 {{vdd}}" if index % BITS == BITS - 1 else f"vamp{index} amp{index} 0 {{amp*vdd}}")
     lines += window_path("vpwr", "vss", "arm", lambda unit: (start_of(unit), stop_of(unit)))
     lines.append("* each output into two PA driver input stages and its wire")
     for name in COMBINERS:
@@ -343,13 +343,21 @@ def combiner_bench():
               "let windows_after_arm = late",
               "print windows_missing windows_after_arm"]
 
-    lines += ["* amplitude 0 everywhere; the steps of units 8 and 9 must not move",
-              "setplot tran1", "alterparam amp=0", "reset", "tran 1p 1.8n"]
-    lines += steps("amp0")
-    lines += ["let amp_shift_even_ps = start_even_amp0_ps - tran1.start_even_amp15_ps",
-              "let amp_shift_odd_ps = start_odd_amp0_ps - tran1.start_odd_amp15_ps",
-              "let step_shift_even_ps = step_even_amp0_ps - tran1.step_even_amp15_ps",
-              "let step_shift_odd_ps = step_odd_amp0_ps - tran1.step_odd_amp15_ps",
+    # amplitude 8 everywhere: three of an even unit's four amplitude gates stop switching, and
+    # neither the steps nor the bit-3 windows may move
+    lines += ["setplot tran1", "let latency_y0_3_amp15 = latency_y0_3_ps",
+              "alterparam amp=0", "reset", "tran 1p 2.4n"]
+    lines += steps("amp8")
+    lines += ["let ws8 = 0", "let tk8 = 0",
+              "meas tran tk8 when v(o6)=v(half) fall=1",
+              "meas tran ws8 when v(wn_y0_3)=v(mid) fall=2",
+              "if ws8 > tk8 and tk8 > 0",
+              "let window_shift_y0_3_ps = (ws8 - tk8)*1e12 - tran1.latency_y0_3_amp15",
+              "print window_shift_y0_3_ps", "end",
+              "let amp_shift_even_ps = start_even_amp8_ps - tran1.start_even_amp15_ps",
+              "let amp_shift_odd_ps = start_odd_amp8_ps - tran1.start_odd_amp15_ps",
+              "let step_shift_even_ps = step_even_amp8_ps - tran1.step_even_amp15_ps",
+              "let step_shift_odd_ps = step_odd_amp8_ps - tran1.step_odd_amp15_ps",
               "print amp_shift_even_ps amp_shift_odd_ps step_shift_even_ps step_shift_odd_ps",
               ".endc", ".end"]
     write(ROOT / "benches" / "combiner.sp", lines)

@@ -8,20 +8,25 @@ CIRCUITS = ROOT / "circuits"
 BITS = 4
 Y_PHASES = (0, 2, 4)
 X_PHASES = (1, 3, 5)
-# weight-1 stacks opened by each bit, and the driver paths that carry them (four stack gates a path)
+# weight-1 stacks opened by each bit
 STACKS = {0: 1, 1: 2, 2: 4, 3: 8}
+# stack gates on every Y path, dummies included
 PATH_GATES = 4
+# stacks of one even phase, all closed by the X driver of the next phase
+PHASE_STACKS = sum(STACKS.values())
 # the last even unit with legs is 30; units 32 to 34 close the chain and open no window
 UNITS = 32
 SPAN = 3
 # Gaussian table at full amplitude, one entry per carrier cycle (the pull-down after unit 2c)
 GAUSSIAN16 = [1, 1, 3, 5, 8, 11, 13, 15, 15, 13, 11, 8, 5, 3, 1, 1]
 # design drain resistance of the matching network
-DRAIN_OHM = 65
+DRAIN_OHM = 50
 # estimated wire on the drain, as in se_top
 DRAIN_WIRE = "20f"
 BOND_OHM = 0.5
 BOND_HENRY = "1n"
+# edge of a router's start step into its shifter
+STEP_EDGE = 50.0
 
 
 def inputs():
@@ -30,14 +35,14 @@ def inputs():
 
 def y_paths(phase, bit):
     """Gate nets of the Y paths of one combiner."""
-    count = max(1, STACKS[bit] // PATH_GATES)
+    count = -(-STACKS[bit] // PATH_GATES)
     if count == 1:
         return [f"gy{phase}_{bit}"]
     return [f"gy{phase}_{bit}{chr(ord('a') + index)}" for index in range(count)]
 
 
 def pa_level():
-    lines = ["* sonedge PA: drivers, 45 weight-1 pull-down stacks and their dummies; every input is a combiner's complement output",
+    lines = [f"* sonedge PA: drivers, {3 * PHASE_STACKS} pull-down stacks and their dummies; every input is a combiner's complement output",
              f".subckt se_pa {' '.join(inputs())} drain vpwr vss"]
     for phase in Y_PHASES:
         closer = phase + 1
@@ -48,16 +53,15 @@ def pa_level():
                 lines.append(f"xd{gate[1:]} y{phase}_{bit} {gate} vpwr vss se_drive_y")
             if len(paths) == 1:
                 lines.append(f"xdd_y{phase}_{bit} y{phase}_{bit} vpwr vss se_drive_dummy")
-            stacks = STACKS[bit]
-            for gate in paths:
-                real = min(stacks, PATH_GATES)
-                stacks -= real
+            # a bit's stacks are spread evenly over its paths
+            for number, gate in enumerate(paths):
+                real = STACKS[bit] // len(paths) + (number < STACKS[bit] % len(paths))
                 for index in range(real):
                     lines.append(f"xs{gate[2:]}_{index} drain {gate} gx{closer} vss se_pa_n")
-                # dummy stacks give bits 0 and 1 the Y gate load of a full path
+                # dummy stacks give every path the Y gate load of a full one
                 for index in range(real, PATH_GATES):
                     lines.append(f"xl{gate[2:]}_{index} vss {gate} vss vss se_pa_n")
-    lines.append("* closing drivers; X of each odd phase closes the 15 stacks of the phase before")
+    lines.append(f"* closing drivers; X of each odd phase closes the {PHASE_STACKS} stacks of the phase before")
     for phase in X_PHASES:
         lines += [f"xdx{phase} x{phase} gx{phase} vpwr vss se_drive_x",
                   f"xdd_x{phase} x{phase} vpwr vss se_drive_dummy"]
@@ -209,33 +213,34 @@ def driver_bench():
                  "x": ["xd_x wn_x gx vpwr 0 se_drive_x", "xdd_x wn_x vpwr 0 se_drive_dummy"]}
     lines = ["* sonedge PA driver paths from real combiners into real stacks, windows of 200 and 214 ps (three unit delays at 7.5 and 7.0 GHz)",
              "vdd vpwr 0 {vdd}",
-             "vstep vstep 0 {vdd}",
+             "* router steps at the unit supply of the 7.0 GHz code (ss_cold takes the ss_hot value), through real step shifters",
+             ".param vstep={vdd > 1.3 ? 0.845 : (vdd < 1.17 ? 0.985 : 0.906)}",
+             "varm arm 0 pwl(0 0 500p 0 550p {vdd})",
              "vbias bias 0 {vrefl}",
              "vmid mid 0 {vdd/2}",
              "* drains held at VPA through the network's drain resistance and shunt capacitance"]
     for path in combiners:
         lines += [f"rdrain_{path} bias drain_{path} {DRAIN_OHM}", f"cdrain_{path} drain_{path} 0 400f"]
-    lines.append("* steps into the legs through inverters of the step shifter's output size; each leg and its amplitude gate open one window")
+    lines.append("* each window opens when one shifter's node falls and closes when another's step rises, as in the chain")
     for path in combiners:
         for index, (begin, width) in enumerate(zip(starts, widths)):
             leg = f"{path}{index}"
-            lines += [f"vs_{leg} s_in_{leg} 0 pwl(0 {{vdd}} {begin - edge:.0f}p {{vdd}} {begin:.0f}p 0)",
-                      f"vd_{leg} d_in_{leg} 0 pwl(0 0 {begin + width - edge:.0f}p 0 {begin + width:.0f}p {{vdd}})",
-                      f"xmps_{leg} s_{leg} s_in_{leg} vstep vstep sg13_lv_pmos w=2.4u l=0.13u",
-                      f"xmns_{leg} s_{leg} s_in_{leg} 0 0 sg13_lv_nmos w=1.0u l=0.13u",
-                      f"xmpd_{leg} d_{leg} d_in_{leg} vstep vstep sg13_lv_pmos w=2.4u l=0.13u",
-                      f"xmnd_{leg} d_{leg} d_in_{leg} 0 0 sg13_lv_nmos w=1.0u l=0.13u",
-                      f"xleg_{leg} w_{leg} s_{leg} d_{leg} vpwr 0 se_leg",
+            lines += [f"vopen_{leg} open_{leg} 0 pwl(0 0 {begin - STEP_EDGE:.0f}p 0 {begin:.0f}p {{vstep}})",
+                      f"vclose_{leg} close_{leg} 0 pwl(0 0 {begin + width - STEP_EDGE:.0f}p 0 {begin + width:.0f}p {{vstep}})",
+                      f"xshift_open_{leg} open_{leg} 0 s_open_{leg} d_{leg} arm vpwr 0 se_shift",
+                      f"xshift_close_{leg} close_{leg} 0 s_{leg} d_close_{leg} arm vpwr 0 se_shift",
+                      f"xleg_{leg} w_{leg} d_{leg} s_{leg} vpwr 0 se_leg",
                       f"xamp_{leg} g_{leg} w_{leg} vpwr vpwr 0 se_amp"]
             # the leg's other three amplitude gates feed other combiners
             lines += [f"xamp_{leg}_{bit} g_{leg}_{bit} w_{leg} vpwr vpwr 0 se_amp" for bit in range(1, BITS)]
         lines += [f"xpts_{path} g_{path}0 g_{path}1 vpwr vpwr vpwr vpwr wn_{path} vpwr 0 se_pts", f"cw_wn_{path} wn_{path} 0 2f"]
         lines += combiners[path]
     lines.append("* stacks: a window opens the Y devices with the closing devices on, and closes them with the Y devices on")
-    lines += [f"xs_y{index} drain_y gy vpwr 0 se_pa_n" for index in range(PATH_GATES)]
-    lines += [f"xs_yb{index} drain_y gy_b vpwr 0 se_pa_n" for index in range(PATH_GATES)]
-    lines += ["xs_bit0 drain_y0 gy0 vpwr 0 se_pa_n"] + [f"xl_bit0_{index} 0 gy0 0 0 se_pa_n" for index in range(1, PATH_GATES)]
-    lines += [f"xs_x{index} drain_x vpwr gx 0 se_pa_n" for index in range(15)]
+    for gate, real in (("gy", STACKS[3] // 2), ("gy_b", STACKS[3] - STACKS[3] // 2), ("gy0", STACKS[0])):
+        drain = "drain_y0" if gate == "gy0" else "drain_y"
+        lines += [f"xs_{gate}_{index} {drain} {gate} vpwr 0 se_pa_n" for index in range(real)]
+        lines += [f"xl_{gate}_{index} 0 {gate} 0 0 se_pa_n" for index in range(real, PATH_GATES)]
+    lines += [f"xs_x{index} drain_x vpwr gx 0 se_pa_n" for index in range(PHASE_STACKS)]
     lines += ["* estimated wiring, as in se_pa", "cw_gy gy 0 5f", "cw_gy_b gy_b 0 5f", "cw_gy0 gy0 0 5f", "cw_gx gx 0 15f"]
     lines += [".option method=gear reltol=1e-4",
               ".save v(mid) v(wn_y) v(wn_y0) v(wn_x) v(gy) v(gy0) v(gx)",

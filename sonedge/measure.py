@@ -241,6 +241,36 @@ def width_spread(cycles, fraction=0.5):
     return figures
 
 
+def pulse_widths(t, v, level, high=True):
+    """Widths of the pulses of v through level: high pulses from each rising crossing to the next
+    falling one, or low pulses the other way round."""
+    t, v = trace(t, v)
+    first, last = ("rise", "fall") if high else ("fall", "rise")
+    starts = crossings(t, v, level, first)
+    ends = crossings(t, v, level, last)
+    widths = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
+    if not widths:
+        raise ValueError(f"no {'high' if high else 'low'} pulse through {level:g}")
+    return np.array(widths)
+
+
+def edge_times(t, v, low, high, direction):
+    """Time of every rising (or falling) edge of v from low to high (or high to low): from the
+    last crossing of the start level before each crossing of the end level."""
+    if not low < high:
+        raise ValueError(f"edge levels {low:g} and {high:g} are not in order")
+    if direction not in ("rise", "fall"):
+        raise ValueError(f"direction must be rise or fall, not {direction!r}")
+    t, v = trace(t, v)
+    begin, end = (low, high) if direction == "rise" else (high, low)
+    starts = crossings(t, v, begin, direction)
+    stops = crossings(t, v, end, direction)
+    times = [stop - starts[starts < stop][-1] for stop in stops if np.any(starts < stop)]
+    if not times:
+        raise ValueError(f"no {direction} edge between {low:g} and {high:g}")
+    return np.array(times)
+
+
 # Gaussian envelope
 
 @dataclass(frozen=True)

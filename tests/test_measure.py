@@ -609,3 +609,31 @@ def test_width_spread_reads_only_the_strong_half_cycles():
         measure.width_spread(measure.HalfCycles(widths, below, np.array([1.0] + [0.1] * 7)))
     with pytest.raises(ValueError, match="fraction"):
         measure.width_spread(measure.HalfCycles(widths, below, swings), fraction=1.5)
+
+
+# Windows and edges at the stack gates
+
+def trapezoids(rise, width, fall, count=3, period=400e-12, high=1.2):
+    t = np.linspace(0.0, count * period, 40001)
+    phase = np.mod(t, period)
+    v = np.clip(np.minimum(phase / rise, (rise + width + fall - phase) / fall), 0.0, 1.0) * high
+    return t, v
+
+
+def test_pulse_widths_of_high_and_low_pulses():
+    # 20 ps edges round a 200 ps top: 220 ps wide at half height, and 180 ps low between them
+    t, v = trapezoids(20e-12, 200e-12, 20e-12)
+    assert measure.pulse_widths(t, v, 0.6) == pytest.approx([220e-12] * 3, abs=0.2e-12)
+    assert measure.pulse_widths(t, v, 0.6, high=False) == pytest.approx([180e-12] * 2, abs=0.2e-12)
+    with pytest.raises(ValueError, match="pulse"):
+        measure.pulse_widths(t, v, 1.5)
+
+
+def test_edge_times_tell_rise_from_fall():
+    t, v = trapezoids(30e-12, 200e-12, 50e-12)
+    assert measure.edge_times(t, v, 0.24, 0.96, "rise") == pytest.approx([18e-12] * 3, abs=0.2e-12)
+    assert measure.edge_times(t, v, 0.24, 0.96, "fall") == pytest.approx([30e-12] * 3, abs=0.2e-12)
+    with pytest.raises(ValueError, match="order"):
+        measure.edge_times(t, v, 0.96, 0.24, "rise")
+    with pytest.raises(ValueError, match="direction"):
+        measure.edge_times(t, v, 0.24, 0.96, "both")

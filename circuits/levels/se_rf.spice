@@ -1,7 +1,7 @@
 * sonedge RF output: matching network, coils, VPA decoupling and pad
 .subckt se_rf drain rfout vpa vss
 xmn drain mid rfout vss se_mn
-xcoils drain mid vpa se_coils
+xcoils drain mid vpa rfout vss se_coils
 xbias vpa vss se_bias
 xpad rfout bondpad
 

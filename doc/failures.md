@@ -109,3 +109,20 @@ At ss_cold every mismatch sample of the `pulse` bench stopped in the power-up of
 We followed sample 1 at its failing code (841) in a one-off deck from 0 ns, with a wrapper around the PSP model's evaluation that logged the node voltages of every Newton iteration. The step from 11.05 ns had grown to 0.98 ns, the print step, and Newton did not converge on it. Over 66 of its 100 iterations (itl4) the combiner, PA driver and sequencer nodes swung to tens and hundreds of volts, by iteration 72 they reached 1e12 V, and from then on the solution was NaN. The step was cut again and again down to 1.25e-21 s, but every retry started from the NaN, because the PSP models read the last iterate, so the run could not recover. Whether a run meets a 1 ns step at such a moment depends on the sample and the code, which is why the nominal runs passed and the second pulse of a code search could stop where its first ran through. The failing deck of sample 2 ran through with a maximum step of 0.6 ns, and also with rshunt=1e12, which changes the step history as well.
 
 A second pacer now holds the step under about 150 ps from 0 to 40 ns, which covers the ramp, the reset release at 25 ns and the first charge of the banks. It is a 1 GHz sine on its own capacitor, like the one over the firing window, so it reaches the pulse, wake and sleep benches alike. In one-off runs to 80 and 100 ns, the failing codes of samples 1, 2 and 3 ran through with it, and the nominal ss_cold pulse took 110 s of CPU to 100 ns against 72 s without it. With the pacer, `signoff sim signoff/sonedge.toml pulse --samples 3` ran every search to its end at ss_cold (one to three whole pulses a run, 8 to 21 minutes) and at ss_hot (two or three, 15 to 24 minutes). At tt it moved no figure of the `pulse` bench beyond the drawn energy, 91.707 against 91.710 pJ, and cost about a minute a pulse.
+
+## Windows lost at ss_hot
+
+In the `pulse` bench at ss_hot the first window path delivered 0.071 pJ, a fifth of what the `pa` bench gave from ideal windows. A rerun of that pulse (8cd636e, schematic) with the combiner outputs, the stack gates and the shifter nodes of units 8 to 23 saved showed why. Each leg window was only 159 to 177 ps wide against 3δ of 213 ps, because the window opened at s_k, one shifter inverter (about 65 ps at ss_hot) after d_k, and closed at d_(k+3) itself. The combiner then shortened the narrowest ones further: the window of unit 14 on X_2 came out 129.5 ps wide, and those of units 15 and 17 on X_3 and X_5 did not come out at all. Without its X window a phase's pull-down was never closed, which is the long pull-down to -0.08 V at the burst's peak. The narrow windows sat at the peak of the burst because there every leg of a step carried amplitude 15 and kicked the closing nodes, whose keepers restore them slowly.
+
+The path was changed in several steps, each checked in the `combiner` bench at tt and ss_hot and, for mismatch, in the same deck with the kit's mismatch models and three seeds (units 6 to 17, one-off runs):
+
+| Leg | Window at the leg, nominal ss_hot | With mismatch | Result |
+|---|---|---|---|
+| NAND3 with the amplitude device at the top | | | steps still moved 14.7 ps with the amplitude of the unit three places back |
+| NAND2 of s_k and d_(k+3), then an inverter, then one amplitude gate per bit | 159 ps in the `pulse` bench (74 % of 3δ) | 100 to 188 ps | windows of 100 to 160 ps died in the combiner at ss_hot with mismatch; RFOUT ran at 4 to 5 GHz with 0.65 pJ in two samples |
+| the same, with the router's stages after the first buffer doubled | | router steps spread 18 to 26 ps instead of 13 to 17 | not kept |
+| NOR2 of d_k and s_(k+3) | 273 ps | 211 to 330 ps | windows of one phase merged (up to 1226 ps at a combiner output) |
+| NOR2 with a strong NMOS on s, larger combiner stacks (0.45 µm) and amplitude gates | 265 ps, 237 ps at the combiner output | 164 to 318 ps at the combiner outputs | every window present and none merged, but the NOR2 drove the four amplitude gates itself, and their Miller charge, which depends on how many bits are set, slows its output |
+| the same NOR2 with two inverters after it (kept) | 252 ps, 227 ps at the combiner output | 162 to 308 ps at the combiner outputs | every window present, none merged |
+
+The router's own spread of 13 to 17 ps per unit at ss_hot is the limit. Doubling its first buffer or its tap as well did not lower it measurably within what twelve units per seed can resolve, and a larger tap slows the unit itself.

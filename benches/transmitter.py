@@ -178,8 +178,14 @@ def pacer(windows):
     return ["* time-step pacer, outside the circuit", "bpace pace 0 v = " + " + ".join(terms), "cpace pace 0 1p"]
 
 
+# Largest time step outside the paced windows. With only the 1 ns print step as a bound, ngspice
+# took steps of about 1 ns in the quiet READY phase after a burst, and at ss_cold Newton diverged on
+# one of them to NaN, as it did in the power-up ramp (design failure notes).
+TMAX = "0.4n"
+
+
 def deck(code, amp_table, trigs, stop, saves, step="1n", awake=True, search=None, paced=(), whole=True):
-    # the print step bounds the largest time step; ngspice refines it around every edge
+    # TMAX bounds the largest time step; ngspice refines it around every edge
     lines = ["* sonedge transmitter", *decks.includes(with_sequencer=True),
              *sources(code, amp_table, trigs, awake, whole), *pacer(paced),
              "* reltol 1e-3 runs 2.5 times faster than 1e-4 (the first 60 ns of a pulse at tt, 171 s against 422 s);\n"
@@ -189,7 +195,7 @@ def deck(code, amp_table, trigs, stop, saves, step="1n", awake=True, search=None
              ".save " + " ".join(saves),
              ".control", "set wr_singlescale", "set wr_vecnames"]
     if search is None:
-        lines += [f"tran {step} {stop:.6g} uic"]
+        lines += [f"tran {step} {stop:.6g} 0 {TMAX} uic"]
     else:
         lines += search_lines(code, step, stop, trigs, search)
     lines += ["wrdata waves.txt " + " ".join(saves), ".endc", ".end"]
@@ -213,7 +219,7 @@ def search_lines(code, step, stop, trigs, search):
         lines += [f"let tab_code[{index}] = {key}", f"let tab_fc[{index}] = {table[key]:.6e}"]
     lines += [f"set code = {code}", "set best = 0", "set besterr = 1e30", "set trial = 0", "set more = 1",
               f"stop when time = {trigs[0] + BURST_DONE:.6e}",
-              f"tran {step} {stop:.6g} uic",
+              f"tran {step} {stop:.6g} 0 {TMAX} uic",
               "while $more > 0",
               "let trialv = $trial + 1",
               'set trial = "$&trialv"',

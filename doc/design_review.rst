@@ -212,17 +212,18 @@ where a bench already measures the case its figure is given.
    * - The X drivers carry 15 closing gates and the Y drivers only 2^b stacks, so X is the slowest
        path and a pull-down opens 37 to 124 ps before the pull-up before it closes.
      - high
-     - Every Y driver already sees eight stack gates (the rest are dummy stacks). The drivers were
-       retuned to equal latency: α and β within 1.7 ps, both hand-over gaps 1.6 to 9.5 ps, at tt,
-       ss_hot and ff_cold.
-     - ``driver`` bench at tt, ss_hot and ff_cold.
+     - With the push-pull PA every Y driver saw eight stack gates (the rest dummy stacks) and the
+       drivers were retuned to equal latency. The NMOS-only PA that replaced it has one Y driver
+       cell on four stack gates for every path and an X driver on 15 closing gates matched to it
+       (next section, first finding).
+     - ``driver`` bench at the four corners (next section).
    * - The leg window runs from s_k, one shifter inverter after d_k, to d_(k+3) itself, so it is
        3δ less one inverter delay, and the stacks of the leg and the combiner change its width
        by amounts that do not track δ.
      - high
      - The leg is now a NOR2 of d_k and s_(k+3), so the window opens one shifter inverter
        earlier, and its NMOS on s sets how much of that inverter the window keeps. The combiner
-       outputs are 95.5 to 100 % of 3δ at tt, ss_hot and ff_cold (``combiner`` bench). Router
+       outputs are 95.5 to 99.9 % of 3δ at tt, ss_hot and ff_cold (``combiner`` bench). Router
        mismatch still spreads the widths by 20 to 28 ps at ss_hot (design failure notes).
      - ``combiner`` bench, window widths at tt, ss_hot and ff_cold.
    * - The chain is about 1 mm long and a combiner's six legs span most of it; unmatched routes
@@ -274,15 +275,15 @@ limits and the plan; the review worked by reading, and nothing was simulated.
        paths from its combiner, bit 1 carries two dummy stacks and bit 0 three, and every
        combiner output drives two driver inputs (``se_drive_dummy`` where the bit has one path).
        The X driver (``se_drive_x``) into 15 closing gates is matched to it.
-     - ``driver`` bench at tt, ss_hot, ff_cold and ss_cold: RESULT_DRIVER. ``pa`` bench at the four
-       corners: RESULT_PA. ``pulse_energy`` at every corner: RESULT_PULSE.
+     - ``driver`` bench at tt, ss_hot, ff_cold and ss_cold: the bit paths of one phase are within 0.3 ps of each other, but X lags Y by 5.4, 5.8, 3.9 and 9.6 ps (3.1 ps for the 214 ps window at ss_cold), against 3 ps, and the 200 ps window is lost at the X gates at ss_hot (``driver-x-path`` in ``signoff/pending``). ``pa`` bench at the four
+       corners: 2.073, 1.137, 3.036 and 1.352 pJ into 50 Ω at tt, ss_hot, ff_cold and ss_cold, the drain between 0.09 and 1.12 V, the bias node's droop 29 to 54 mV (``pa-energy-margin`` and ``bias-droop`` in ``signoff/pending``). ``pulse_energy`` at every corner: RESULT_PULSE.
    * - The burst draws 12 to 20 pC from the bias node, whose decap rings with the bond wire at
        about 680 MHz, and the ring reaches RFOUT at about -85 dBm in 1 MHz below 1.6 GHz.
      - medium
      - The bias node (``se_bias``) is decoupled by MIM behind a damping resistance near the square
        root of L/C of its feed. Every bench feeds VPA through the bond wire.
-     - ``pa`` bench prints the ring 3 to 10 ns after the burst: RESULT_RING. The ``pa`` bench also
-       prints the train's mask margins below 6.0 GHz and above 8.5 GHz: RESULT_MASK. The ``mask``
+     - ``pa`` bench prints the ring 3 to 10 ns after the burst: 0.05, 0.006, 0.62 and 0.11 mV peak to peak at tt, ss_hot, ff_cold and ss_cold. The ``pa`` bench also
+       prints the train's mask margins below 6.0 GHz and above 8.5 GHz: below 6.0 GHz -2.77, 0.73, -5.43 and 0.25 dB, above 8.5 GHz 6.22, 12.10, -0.17 and 9.61 dB, for the full-amplitude burst at tt, ss_hot, ff_cold and ss_cold (``full-amplitude-spectrum`` in ``signoff/pending``). The ``mask``
        row waits for the model (``signoff/pending``).
    * - With the PA on VREFL, the burst pulls VREFL down and the next SHARE samples it about 10 mV
        low, which moves back-to-back pulses by 80 to 170 MHz at ff_cold.

@@ -264,30 +264,32 @@ def driver_bench():
         check = " and ".join(f"close_{path}{index} > open_{path}{index} and open_{path}{index} > in_open_{path}{index}"
                              f" and in_close_{path}{index} > in_open_{path}{index}" for path in gates)
         lines += [f"if {check}"]
-        if index == 0:
-            lines += ["let y_latency_ps = (open_y0 - in_open_y0)*1e12",
-                      "let x_latency_ps = (open_x0 - in_open_x0)*1e12",
-                      "let y_x_skew_ps = y_latency_ps - x_latency_ps",
-                      "let y_bit0_latency_ps = (open_y00 - in_open_y00)*1e12",
-                      "let y_bit_skew_ps = y_bit0_latency_ps - y_latency_ps",
-                      "print y_latency_ps x_latency_ps y_x_skew_ps y_bit0_latency_ps y_bit_skew_ps"]
+        lines += [f"let y_latency{suffix}_ps = (open_y{index} - in_open_y{index})*1e12",
+                  f"let x_latency{suffix}_ps = (open_x{index} - in_open_x{index})*1e12",
+                  f"let y_x_skew{suffix}_ps = y_latency{suffix}_ps - x_latency{suffix}_ps",
+                  f"let y_bit0_latency{suffix}_ps = (open_y0{index} - in_open_y0{index})*1e12",
+                  f"let y_bit_skew{suffix}_ps = y_bit0_latency{suffix}_ps - y_latency{suffix}_ps",
+                  f"print y_latency{suffix}_ps x_latency{suffix}_ps y_x_skew{suffix}_ps y_bit0_latency{suffix}_ps y_bit_skew{suffix}_ps"]
         lines += [f"let window_y{suffix}_pct = 100*(close_y{index} - open_y{index})/(in_close_y{index} - in_open_y{index})",
                   f"let window_x{suffix}_pct = 100*(close_x{index} - open_x{index})/(in_close_x{index} - in_open_x{index})",
                   f"let combiner_window{suffix}_ps = (in_close_y{index} - in_open_y{index})*1e12",
                   f"print window_y{suffix}_pct window_x{suffix}_pct combiner_window{suffix}_ps",
                   "end"]
-    lines.append("* 20 to 80 % edges at the gates, first window")
+    lines.append("* 20 to 80 % edges at the gates, each window")
     edges = {"edge_y_open": ("gy", "rise"), "edge_y_close": ("gy", "fall"), "edge_x_open": ("gx", "fall"), "edge_x_close": ("gx", "rise")}
-    span = f"from={starts[0] - 300:.0f}p to={starts[0] + 1500:.0f}p"
-    for name, (gate, direction) in edges.items():
-        first, last = ("edge_low", "edge_high") if direction == "rise" else ("edge_high", "edge_low")
-        lines += [f"let {name}_a = 0", f"let {name}_b = 0",
-                  f"meas tran {name}_a when v({gate})=$&{first} {direction}=1 {span}",
-                  f"meas tran {name}_b when v({gate})=$&{last} {direction}=1 {span}",
-                  f"if {name}_b > {name}_a and {name}_a > 0",
-                  f"let {name}_ps = ({name}_b - {name}_a)*1e12",
-                  f"print {name}_ps",
-                  "end"]
+    for index, width in enumerate(widths):
+        suffix = "" if index == 0 else f"_{width:.0f}"
+        span = f"from={starts[index] - 300:.0f}p to={starts[index] + 1500:.0f}p"
+        for edge_name, (gate, direction) in edges.items():
+            name = f"{edge_name}{suffix}"
+            first, last = ("edge_low", "edge_high") if direction == "rise" else ("edge_high", "edge_low")
+            lines += [f"let {name}_a = 0", f"let {name}_b = 0",
+                      f"meas tran {name}_a when v({gate})=$&{first} {direction}=1 {span}",
+                      f"meas tran {name}_b when v({gate})=$&{last} {direction}=1 {span}",
+                      f"if {name}_b > {name}_a and {name}_a > 0",
+                      f"let {name}_ps = ({name}_b - {name}_a)*1e12",
+                      f"print {name}_ps",
+                      "end"]
     lines += [".endc", ".end"]
     return lines
 

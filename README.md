@@ -1,29 +1,31 @@
 # sonedge
 
-sonedge is an impulse-radio UWB transmitter for 6.5 to 7.5 GHz on IHP SG13G2, built as a hard macro for an energy-harvesting sensor node. A fire edge runs down 32 single-inverter delay units and four end units. Each unit has its own supply node (vddd), which is set before every pulse by charge sharing between its capacitor C0 and a 5-bit coarse and a 4-bit fine bank of cap_cmim units precharged to 1.1 V or 0.6 V. The unit delay δ, and with it fc = 1/(2δ), is therefore set by a 10-bit code, with no buffer and no idle current.
+sonedge is an impulse-radio UWB transmitter for 6.5 to 7.5 GHz on IHP SG13G2, built as a hard macro for an energy-harvesting sensor node. A fire edge runs down 32 single-inverter delay units and three end units. Each unit has its own supply node (vddd), which is set before every pulse by charge sharing between its capacitor C0 and a 5-bit coarse and a 4-bit fine bank of cap_cmim units precharged to 1.1 V or 0.6 V. The unit delay δ, and with it fc = 1/(2δ), is therefore set by a 10-bit code, with no buffer and no idle current.
 
-In this kit a unit delay is about one fan-out-of-4 delay, so no node carries a δ-wide impulse. Each unit's router, on the unit's own supply, gives a rising start step for even and odd units alike, and a step shifter moves it onto VDD: the step pulls down a node precharged while the combiners are disarmed, once per pulse, and an inverter gives the rising step s_k. A window leg of unit k is a static NAND3 of s_k, the shifter node of unit k+3 and the unit's amplitude bit, so it is low for three unit delays. Units fall into six phases (k mod 6), and each combiner ORs the six legs of one phase into a complement window. The even phases (α) pull the PA drain down and the odd phases (β) pull it up. Each half cycle exists only inside a PA output stack, as the overlap of a Y window (with its amplitude bit) and the inverted X window of the next phase, so the drain toggles once per unit delay. A 4-bit amplitude per unit selects 1, 2, 4 and 8 weight-1 stacks, which shapes the pulse, and an integrated matching network feeds 50 Ω. A SystemVerilog sequencer on the kit's standard cells runs sleep, wake, charge sharing, firing and recharge.
+In this kit a unit delay is about one fan-out-of-4 delay, so no node carries a δ-wide impulse. Each unit's router, on the unit's own supply, gives a rising start step for even and odd units alike, and a step shifter moves it onto VDD: the step pulls down a node d_k, precharged while the combiners are disarmed, once per pulse, and an inverter gives the rising step s_k. The window leg of unit k is a NOR2 of d_k and s_(k+3) with two inverters after it, so it is high for three unit delays. An even unit's leg feeds four amplitude gates, one per bit of its carrier cycle; an odd unit's leg feeds its X gate. Units fall into six phases (k mod 6), and 15 combiners OR the windows of one phase into a complement window: four per even phase (Y_p,b, one per amplitude bit) and one per odd phase (X_p). The PA has NMOS pull-down stacks only. A stack conducts while the driven Y window of its even phase and bit and the inverted X window of the next odd phase are both on, which is one unit delay, and the network's coils carry the drain back up to VPA for the next. The bits of a cycle's 4-bit amplitude open 1, 2, 4 and 8 stacks, which shapes the pulse, and an integrated matching network feeds 50 Ω. A SystemVerilog sequencer on the kit's standard cells runs sleep, wake, charge sharing, firing and recharge.
 
 ```
- trig,en,clk ─► sequencer ─► line drivers ─► pre_hi/lo[9:0] (true and complement), share, arm, fire, park
+ trig,en,clk ─► sequencer ─► line drivers ─► pre_hi/lo[9:0] (true and complement), share, arm, fire
                    │ fire
                    ▼
- VREFH,VREFL ─► [slice 0]─►[slice 1]─► … ─►[slice 31]─►[slices 32..35]   slice = unit + router on vddd + C0 + banks
-                 │start      │start                                        (end units close the last half cycle)
+ VREFH,VREFL ─► [slice 0]─►[slice 1]─► … ─►[slice 31]─►[slices 32..34]   slice = unit + router on vddd + C0 + banks
+                 │start      │start                                        (end units close the last windows)
                  ▼           ▼
-      step shifters on VDD: s_k rises and its node d_k falls once per pulse
+      step shifters on VDD: s_k rises and its node d_k falls once per pulse; precharged three units at a time
                  │
-      window legs: NAND3(s_k, d_(k+3), amp), six per combiner  ──►  30 combiners: X_p and Y_p,b, p = k mod 6
+      window legs: NOR2(d_k, s_(k+3)), then amplitude gates  ──►  15 combiners: Y_p,b (p = 0, 2, 4) and X_p (p = 1, 3, 5)
                  │ complement windows, three unit delays wide
                  ▼
-      drivers (5 to 7 stages) ─► PA stacks: Y_p,b · not X_(p+1), NMOS for even p, PMOS for odd p ─► MN ─► RFOUT, 50 Ω
+      Y and X drivers ─► NMOS stacks: Y_p,b · not X_(p+1), 1/2/4/8 per bit ─► drain ─► L1, L2 to VPA; MN ─► RFOUT, 50 Ω
 ```
 
-This is still the schematic: nothing is drawn or extracted yet, and the model is not built. Every block exists as transistors, and the whole transmitter runs in ngspice with the sequencer as standard cells. At tt a Gaussian-shaped burst reaches RFOUT at 7.00 GHz with an envelope error of 2.2 %, but it carries 0.76 pJ against the 1.0 pJ of pulse_energy, and the PA delivers less still at ss_hot. `doc/impulse_path.md` describes the window path as built and `doc/design_review.rst` its review, `doc/failures.md` gives the causes of what failed and what was tried, and `signoff/pending` lists every row and part that is open.
+This is still the schematic: nothing is drawn or extracted yet, and the model is not built. Every block exists as transistors, and the whole transmitter runs in ngspice with the sequencer as standard cells. Without mismatch a Gaussian-shaped burst leaves RFOUT at 7.0 GHz at every corner, with at least 1.0 pJ at tt and ff_cold, but only 0.78 pJ at ss_hot, and mismatch still breaks the windows at the slow corners. `doc/impulse_path.md` describes the window path as built, `doc/pa_mn.md` the PA and its network, `doc/design_review.rst` the reviews, `doc/failures.md` the causes of what failed and what was tried, and `signoff/pending` lists every row and part that is open.
 
 ![RFOUT at tt](doc/pulse_tt.png)
 
-RFOUT at tt from a `pulse` run on this tree (`signoff sim signoff/sonedge.toml pulse --corner tt --samples 0`, schematic, code 643), with its best-fit Gaussian envelope, drawn by `python3 -m sonedge.plots` from the run's waves.
+![RFOUT at ss_hot](doc/pulse_ss_hot.png)
+
+PLOT_CAPTION
 
 ## Results
 
@@ -70,14 +72,15 @@ Block benches (schematic, one `signoff sim` run per corner on this tree's blocks
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.32 V |
 | VREFH | reference | 1.1 V from the host; benches feed it through 100 Ω |
-| VREFL | reference | 0.6 V from the host; benches feed it through 100 Ω. It must sink current as well as source it, because banks precharged to 1.1 V return their charge to it after each pulse. The `pulse` bench prints `vrefl_sink_avg_ua` and `vrefl_sink_peak_ma` (24.1 µA on average and 2.22 mA at peak at tt) |
+| VREFL | reference | 0.6 V from the host; benches feed it through 100 Ω. It carries no PA current, but it must sink current as well as source it, because banks precharged to 1.1 V return their charge to it after each pulse: VREFL_SINK |
+| VPA | bias | 0.6 V for the PA drain, from the host through its own pad; every bench feeds it through a bond wire of 1 nH and 0.5 Ω. The macro decouples it on chip (se_bias). VPA_CURRENT |
 | RFOUT | output | to the 50 Ω antenna through the matching network and pad |
 | clk | input | 100 MHz from the host, stopped while en is low |
 | rst_n | input | asynchronous reset, active low |
 | en | input | wake when high, power-down when low |
 | trig | input | a rising edge requests one pulse (4 MHz PRR nominal) |
 | code[9:0] | input | range [9], coarse [8:4] and fine [3:0], static while en is high |
-| amp[127:0] | input | 4 bits per unit (amp[4k+b] is bit b of unit k), static while en is high |
+| amp[63:0] | input | 4 bits per carrier cycle (amp[4c+b] is bit b of cycle c, the pull-down of unit 2c), static while en is high |
 | ready | output | a trig will be accepted |
 
 In the netlists VDD, VREFH and VREFL are the nets vpwr, refhi and reflo, because ngspice replaced nets named like the benches' parameters vdd, vrefh and vrefl inside nested subcircuits.

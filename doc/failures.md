@@ -126,3 +126,13 @@ The path was changed in several steps, each checked in the `combiner` bench at t
 | the same NOR2 with two inverters after it (kept) | 252 ps, 227 ps at the combiner output | 162 to 308 ps at the combiner outputs | every window present, none merged |
 
 The router's own spread of 13 to 17 ps per unit at ss_hot is the limit. Doubling its first buffer or its tap as well did not lower it measurably within what twelve units per seed can resolve, and a larger tap slows the unit itself.
+
+## First window of a Y combiner late at ss_hot
+
+With NMOS stacks on the coil-biased drain the whole transmitter delivered 0.780 pJ at ss_hot, against 1.137 pJ in the `pa` bench (`signoff sim signoff/sonedge.toml pulse` on 89268c5, schematic, code 782 after three search trials). RFOUT peaked at 0.293 V against 0.341 V. A rerun of the kept trial's pulse (one-off deck, same code, with the combiner, driver and stack-gate nodes of units 12, 13, 18 and 19 saved) showed that the pull-down of phase 0, bit 3 conducted for 46 ps at unit 12 and 78 ps at unit 18, with the units 65.8 ps apart at both. Both are bit-3 windows of amplitude 13, but unit 12's is the first window of that combiner in the burst. Measured from the amplitude gate's output, unit 12's window reached the NAND3 output 7.8 ps later and the stack gate 20.9 ps later than unit 18's (551.8 against 530.9 ps), and the driver's four inner stages were each 2 to 4 ps slower. The X windows of units 13 and 19, whose combiner has fired every six unit delays since the start of the burst, were 3 ps apart. So the first window of every bit and phase starts its pull-down late at ss_hot, while the later windows conduct a little longer than δ, because the X drivers lag the Y drivers by about 6 ps (`driver` bench). Which stored charge makes the first window slower has not been found yet, and the row is listed.
+
+A retuned driver pair was tried in one-off `driver` runs: the X driver's second and third stages at 6/4 and 25/8 µm and its last PMOS at 64 µm, and the Y driver's second stage at 3/1.5 µm. It matched the X and Y latencies within 1.8 ps at every corner and passed the 200 ps window at ss_hot, but the weaker last PMOS widened the X windows at the gates to 115 to 131 %. In the whole transmitter at ss_hot the burst then nearly vanished (0.051 pJ, the drain between 0.45 and 0.71 V), because an X gate stayed low across the next window of its phase. It was not kept.
+
+## Time step of about 1 ns after a burst at ss_cold
+
+With the power-up paced, the nominal ss_cold pulse and its first mismatch sample still stopped with "timestep too small" at refhi, at 266.4 and 267.0 ns (`signoff sim signoff/sonedge.toml pulse` on 89268c5). That is in the quiet READY phase after the first trial's burst and before the code moves for the next trial, where nothing switches and ngspice had grown its step to the 1 ns print step. It is the same divergence as in the power-up ramp, and it can meet any run at ss_cold that takes a long step. Every whole-transmitter deck now bounds its largest step to 0.4 ns (`TMAX` in the transmitter bench). With it, `signoff sim signoff/sonedge.toml pulse --corner ss_cold --samples 2` ran the nominal pulse and both samples through every search trial, and the nominal one gave 1.044 pJ at RFOUT, 0.22 % from 7.0 GHz.

@@ -22,7 +22,7 @@ Units 32 to 34 are full slices with shifters. Their steps close the windows of u
 
 ## Timing of one half cycle
 
-Unit 6 (phase 0) opens its window when d_6 falls and closes it when s_9 rises, so Y_0,b is low at its combiner from about t_6 + L to t_9 + L, where L is the common latency from a unit's edge to its combiner output (about 875 ps at tt in the `combiner` bench, which runs the chain on ideal unit supplies). The pull-down stacks of phase 0, bit b, conduct while their Y gate is high and their closing gate (the inverted X_1) is high, which is from t_6 + L + D_Y to t_7 + L + D_X, with D_Y and D_X the latencies of the two driver paths. Between t_7 and t_8 no stack conducts and the coils carry the drain back up, and at t_8 unit 8 (phase 2) starts the next pull-down. The carrier period is 2δ, set by the unit edges. A difference between the X and Y latencies changes the duty cycle, never fc.
+Unit 6 (phase 0) opens its window when d_6 falls and closes it when s_9 rises, so Y_0,b is low at its combiner from about t_6 + L to t_9 + L, where L is the common latency from a unit's edge to its combiner output (866 ps at tt, 1007 ps at ss_hot and 726 ps at ff_cold for the Y windows, in one `signoff sim signoff/sonedge.toml combiner` run of commit 89268c5, schematic, which runs the chain on ideal unit supplies; the X windows come 3.6 to 8.1 ps later). The pull-down stacks of phase 0, bit b, conduct while their Y gate is high and their closing gate (the inverted X_1) is high, which is from t_6 + L + D_Y to t_7 + L + D_X, with D_Y and D_X the latencies of the two driver paths. Between t_7 and t_8 no stack conducts and the coils carry the drain back up, and at t_8 unit 8 (phase 2) starts the next pull-down. The carrier period is 2δ, set by the unit edges. A difference between the X and Y latencies changes the duty cycle, never fc.
 
 ## Why the leg is split from the amplitude
 

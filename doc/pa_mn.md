@@ -41,17 +41,22 @@ Every path starts at a combiner's complement output, and every combiner output d
 
 The Y gate must rise when the window opens and the X gate must fall, so the Y path inverts and the X path does not. We keep the same first stage on both, so every combiner sees the same load, and give the Y path five stages against the X path's four. The second Y stage is a little smaller than the first, which puts the third stage at a fan-out of about 4 and holds the five-stage path to the latency of the four-stage one. The X driver's last NMOS sets the falling edge that ends every half cycle, so it is sized for about 30 ps at ss_hot. Its PMOS only re-arms the stacks three unit delays later and is kept below the usual ratio.
 
-The `driver` bench drives each path from a real combiner (se_pts), whose inputs come from real se_leg and se_amp cells. Their d and s inputs come from two real step shifters, whose start steps rise to 0.906, 0.985 and 0.845 V (the unit supply of the 7.0 GHz code at tt, ss_hot and ss_cold, ff_cold) with 50 ps edges, 200 ps and 214 ps apart, as in the chain. Each path drives its real stacks with the drain held at VPA through 50 Ω and 400 fF. The latency runs from the combiner output's 50 % point to the gate's 50 % point. Figures of one `signoff sim signoff/sonedge.toml driver --corner C` run per corner on this tree (schematic):
+The `driver` bench drives each path from a real combiner (se_pts), whose inputs come from real se_leg and se_amp cells. Their d and s inputs come from two real step shifters, whose start steps rise to 0.906, 0.985 and 0.845 V (the unit supply of the 7.0 GHz code at tt, ss_hot and ss_cold, ff_cold) with 50 ps edges, 200 ps and 214 ps apart, as in the chain. Each path drives its real stacks with the drain held at VPA through 50 Ω and 400 fF. The latency runs from the combiner output's 50 % point to the gate's 50 % point. The bench measures the latencies, the windows and the 20 to 80 % gate edges of both windows. Figures of one `signoff sim signoff/sonedge.toml driver` run of the four corners on the final netlist (commit 89268c5's circuits with this bench, schematic, about 1.5 minutes of CPU a corner):
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 | --- | --- | --- | --- | --- |
-| Y latency (ps) | 190.0 | | 128.3 | 255.2 |
-| X latency (ps) | 195.4 | | 132.2 | 264.8 |
-| y_x_skew_ps | -5.4 | | -3.9 | -9.6 |
-| combiner output window for 200 ps (ps) | 174.9 | 155.9 | 179.5 | 167.3 |
-| window_x_pct, 200 ps | 101.5 | lost | 103.7 | 75.8 |
+| Y latency, 200 / 214 ps window (ps) | 190.0 / 190.0 | lost / 262.7 | 128.3 / 128.3 | 255.2 / 256.7 |
+| X latency (ps) | 195.4 / 195.4 | lost / 268.4 | 132.2 / 132.2 | 264.8 / 259.8 |
+| y_x_skew_ps | -5.4 / -5.4 | lost / -5.8 | -3.9 / -3.9 | -9.6 / -3.1 |
+| bit 0 minus bit 3 Y latency (ps) | -0.1 | -0.1 (214) | 0.0 | -0.3 |
+| combiner output window (ps) | 174.9 / 190.8 | 155.9 / 178.0 | 179.5 / 194.4 | 167.3 / 186.4 |
+| window_y_pct | 103.3 / 103.5 | lost / 97.8 | 102.4 / 102.3 | 98.9 / 101.4 |
+| window_x_pct | 101.5 / 102.5 | lost / 82.7 | 103.7 / 103.5 | 75.8 / 93.8 |
+| Y gate rising and falling edge (ps) | 19.7, 18.0 | 25.2, 24.0 (214) | 14.1, 12.9 | 22.6, 22.0 |
+| X gate falling edge, which ends a half cycle (ps) | 25.4 | 36.7 (214) | 18.2 | 37.9 / 31.5 |
+| X gate rising edge, which re-arms the stacks (ps) | 46.5 | 60.2 (214) | 33.1 | 53.7 |
 
-At ss_hot the 200 ps window (three unit delays at 7.5 GHz) comes out of the combiner 156 ps wide and does not reach the X gates; the Y path keeps 138 ps of it. In the whole transmitter at 7.0 GHz the windows are 3δ (212 ps) and reach both gates (`pulse` bench, gate windows), so this is a miss at the top of the band at the slow corners, and it is listed. The skew between the paths is larger here than in the one-off runs below, because the combiner's output edge at the driver input is now slower. The driver sizes were set in one-off runs of the same bench with the window path of commit 0fb3722:
+At ss_hot the 200 ps window (three unit delays at 7.5 GHz) comes out of the combiner 156 ps wide and does not reach the X gates; the Y path keeps 138 ps of it. The X driver's second stage (8/4 µm) loads the shared first stage almost five times as much as the Y driver's second stage (1.7/0.85 µm) does, and in a one-off run with a stronger third stage (40/10 µm) the second stage's output fell only to 0.26 V on the narrow window, so the window dies early in the X driver. In the whole transmitter at 7.0 GHz the windows are 3δ and reach both gates (`pulse` bench, gate windows). The X path lags the Y path by 3.1 to 9.6 ps, against 3 ps, and its falling edge is over 30 ps at the slow corners; both are listed. A retuned pair that matched the paths within 1.8 ps widened the X windows and lost the burst at ss_hot (design failure notes). The skew between the paths is larger here than in the one-off runs below, because the combiner's output edge at the driver input is now slower. The driver sizes were set in one-off runs of the same bench with the window path of commit 0fb3722:
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 | --- | --- | --- | --- | --- |
@@ -67,7 +72,6 @@ At ss_hot the 200 ps window (three unit delays at 7.5 GHz) comes out of the comb
 | X gate falling edge (ps) | 22.7 | 30.1 | 16.2 | 27.5 |
 | X gate rising edge (ps) | 38.7 | 50.3 | 27.7 | 45.5 |
 
-The `signoff sim signoff/sonedge.toml driver --corner C` runs on this tree gave y_x_skew_ps of -1.30 at tt and -1.16 at ff_cold, with combiner windows of 160.5 and 175.0 ps.
 
 ## Matching network
 
@@ -98,23 +102,23 @@ The best two-coil network we found (shunt C3 705 fF and series C4 438 fF at mid,
 
 VPA reaches the bias node through a bond wire (1 nH, 0.5 Ω in every bench). se_bias holds a 19 pF MIM bypass straight at the node (five plates of 50 x 50 µm) and a 60 pF reservoir (16 plates) behind a 4.9 Ω rsil resistor (16 x 10 µm). The bypass is the RF return of L2, and the reservoir and its resistor damp the bypass against the bond wire. The feed is unchanged from the first cut, and the `pa` bench sees at most 0.45 mV of ring 3 to 10 ns after the burst.
 
-The `mn_ac` bench drives the drain from a 50 Ω source at VPA's DC level, with the idle PA on the drain, the VPA feed in place and 50 Ω at RFOUT. Gains are transducer gains against the source's available power. Figures are from one `signoff sim signoff/sonedge.toml mn_ac --corner C` run per corner on this tree on 2026-12-23 (schematic, 2 to 3 s of CPU each):
+The `mn_ac` bench drives the drain from a 50 Ω source at VPA's DC level, with the idle PA on the drain, the VPA feed in place and 50 Ω at RFOUT. Gains are transducer gains against the source's available power. Figures are from one `signoff sim signoff/sonedge.toml mn_ac` run of the four corners on commit 89268c5 on 2026-12-23 (schematic, 2 to 3 s of CPU each):
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 | --- | --- | --- | --- | --- |
-| insertion_loss_7g_db | 2.20 | 2.23 | 2.22 | 2.24 |
-| passband_ripple_db, 6.0 to 8.0 GHz | 0.77 | 0.58 | 0.98 | 0.59 |
-| rejection_2fc_db, 14 GHz against 7 GHz | 34.9 | 30.3 | 35.6 | 30.3 |
-| gain_6g0_db | -2.9 | -2.8 | -3.0 | -2.8 |
-| gain_3g77_db | -9.5 | -8.2 | -10.7 | -8.2 |
-| gain_3g5_db | -12.4 | -11.1 | -13.6 | -10.8 |
+| insertion_loss_7g_db | 2.23 | 2.30 | 2.22 | 2.30 |
+| passband_ripple_db, 6.0 to 8.0 GHz | 0.62 | 0.43 | 0.85 | 0.44 |
+| rejection_2fc_db, 14 GHz against 7 GHz | 36.0 | 31.2 | 36.7 | 31.3 |
+| gain_6g0_db | -2.8 | -2.7 | -3.0 | -2.7 |
+| gain_3g77_db | -9.4 | -8.2 | -10.6 | -8.1 |
+| gain_3g5_db | -12.3 | -10.9 | -13.4 | -10.7 |
 | gain_1g0_db | -41.0 | -39.0 | -43.4 | -41.1 |
-| gain_10g6_db (also the highest from 10.6 to 19.1 GHz) | -10.7 | -14.3 | -7.4 | -14.2 |
-| drain load at 7 GHz (Ω) | 38.0 + j2.6 | 39.6 - j0.4 | 35.3 + j4.6 | 39.6 - j0.2 |
+| gain_10g6_db (also the highest from 10.6 to 19.1 GHz) | -11.8 | -15.4 | -8.5 | -15.3 |
+| drain load at 7 GHz (Ω) | 37.7 - j3.5 | 38.1 - j6.8 | 35.8 - j0.7 | 38.2 - j6.7 |
 
 ## Pulse energy
 
-The `pa` bench runs se_pa and se_rf with the windows of the GAUSSIAN16 burst at exactly 7.0 GHz. The windows come through inverter stand-ins for the combiner outputs on their own supply, VPA is fed through the bond wire, and RFOUT has 50 Ω. Energies count only the instants at which a source delivers, and what it absorbs is printed apart. The bias droop is the largest dip below the starting level from the first window to 3 ns after the burst, the ring is peak to peak from 3 to 10 ns after the burst, and the coils' drop is the mean of bias minus drain over cycles 6 to 9. The half-cycle widths are the times the drain spends below VPA in cycles 4 to 11. The deck writes RFOUT, the drain and VPA to waves.txt, and `benches/pa_spectrum.py` then prints the smallest margin of the 4 MHz train to the EC generic limit at or below 6.0 GHz (margin_low_db) and above 8.5 GHz (margin_high_db), with the frequency of each, over the whole 13.5 ns record. It fails if the waves are missing or cannot be read. Figures are from one `signoff sim signoff/sonedge.toml pa --corner C` run per corner on this tree on 2026-12-23 (schematic, 30 to 41 s of CPU each, plus about 2 s for the spectrum):
+The `pa` bench runs se_pa and se_rf with the windows of the GAUSSIAN16 burst at exactly 7.0 GHz. The windows come through inverter stand-ins for the combiner outputs on their own supply, VPA is fed through the bond wire, and RFOUT has 50 Ω. Energies count only the instants at which a source delivers, and what it absorbs is printed apart. The bias droop is the largest dip below the starting level from the first window to 3 ns after the burst, the ring is peak to peak from 3 to 10 ns after the burst, and the coils' drop is the mean of bias minus drain over cycles 6 to 9. The half-cycle widths are the times the drain spends below VPA in cycles 4 to 11. The deck writes RFOUT, the drain and VPA to waves.txt, and `benches/pa_spectrum.py` then prints the smallest margin of the 4 MHz train to the EC generic limit at or below 6.0 GHz (margin_low_db) and above 8.5 GHz (margin_high_db), with the frequency of each, over the whole 13.5 ns record. It fails if the waves are missing or cannot be read. Figures are from one `signoff sim signoff/sonedge.toml pa` run of the four corners on commit 89268c5 on 2026-12-23 (schematic, 30 to 41 s of CPU each, plus about 2 s for the spectrum):
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 | --- | --- | --- | --- | --- |

@@ -276,7 +276,7 @@ limits and the plan; the review worked by reading, and nothing was simulated.
        combiner output drives two driver inputs (``se_drive_dummy`` where the bit has one path).
        The X driver (``se_drive_x``) into 15 closing gates is matched to it.
      - ``driver`` bench at tt, ss_hot, ff_cold and ss_cold: the bit paths of one phase are within 0.3 ps of each other, but X lags Y by 5.4, 5.8, 3.9 and 9.6 ps (3.1 ps for the 214 ps window at ss_cold), against 3 ps, and the 200 ps window is lost at the X gates at ss_hot (``driver-x-path`` in ``signoff/pending``). ``pa`` bench at the four
-       corners: 2.073, 1.137, 3.036 and 1.352 pJ into 50 Ω at tt, ss_hot, ff_cold and ss_cold, the drain between 0.09 and 1.12 V, the bias node's droop 29 to 54 mV (``pa-energy-margin`` and ``bias-droop`` in ``signoff/pending``). ``pulse_energy`` at every corner: RESULT_PULSE.
+       corners: 2.073, 1.137, 3.036 and 1.352 pJ into 50 Ω at tt, ss_hot, ff_cold and ss_cold, the drain between 0.09 and 1.12 V, the bias node's droop 29 to 54 mV (``pa-energy-margin`` and ``bias-droop`` in ``signoff/pending``). ``pulse_energy`` at every corner: 1.960, 0.780, 2.758 and 1.044 pJ at tt, ss_hot, ff_cold and ss_cold in the clean-clone run of ``.ci/run`` on 7b724dd, so the row is missed at ss_hot, where the first window of each Y combiner reaches its stacks 17 to 20 ps late (design failure notes; ``pulse_energy`` in ``signoff/pending``).
    * - The burst draws 12 to 20 pC from the bias node, whose decap rings with the bond wire at
        about 680 MHz, and the ring reaches RFOUT at about -85 dBm in 1 MHz below 1.6 GHz.
      - medium
@@ -290,18 +290,18 @@ limits and the plan; the review worked by reading, and nothing was simulated.
      - medium
      - The PA drain is biased from its own pin, VPA; VREFL carries no PA current.
      - ``wake`` bench at every corner (wake_fc_drift); ``pulse`` bench prints VPA's average and
-       peak current: RESULT_VPA.
+       peak current: 81.5 µA on average over the period and 19.5 mA at peak at tt, with a droop of 25 to 59 mV at the bias pin over the four corners (same run); VREFL delivers 0.03 pJ a pulse and sinks 23.5 µA on average, and the wake rows are met at every corner (wake_fc_drift 0.46 to 7.54 MHz).
    * - The benches' CPU budget does not fit: the budgets add up to about 250 CPU minutes, and the
        measured figures to 330 to 400.
      - medium
      - The wake bench simulates only what its rows see (no combiners, drivers, PA or network); the
        pulse bench runs its search trials as pulses of one transient instead of whole runs;
        the power-up is paced so that no sample crashes.
-     - Clean-clone run of ``.ci/run``: RESULT_CI.
+     - Clean-clone run of ``.ci/run``: 68.4 minutes on 8 cores for 7b724dd, SIGNOFF OPEN for both configurations, with no sample crashed after the step bound of 0.4 ns; the time is over the 60 minutes of 8cd636e (``cpu-time`` in ``signoff/pending``, ``doc/cpu_time.md``).
    * - Energy drawn netted each source over the period, so a source that delivers and absorbs is
        credited with what it absorbs.
      - low
      - Each source counts only the instants at which it delivers (``sonedge.measure.energy_flow``).
      - ``tests/test_measure.py`` (a source carrying one period of a sine delivers and absorbs
        1/π of its peak power times the period each way); the ``pulse`` bench prints each source's
-       delivered and absorbed energy: RESULT_FLOW.
+       delivered and absorbed energy: at tt VDD delivered 65.80 pJ and absorbed 0.35 pJ over the pulse event, VREFH 7.79 and 0.17 pJ, VREFL 0.03 and 3.56 pJ, VPA 13.53 and 1.31 pJ, so the 90.09 pJ drawn per period counts none of the 5.4 pJ absorbed (same run).

@@ -8,13 +8,13 @@ A pulse takes five clock cycles. We count them with a three-bit Johnson counter 
 
 | State | Lines | Length |
 |---|---|---|
-| SLEEP | `pre_hi`/`pre_lo` closed to the reference that each code bit selects, `share` open, `arm` low, `park` high, `fire` low | while `en` or `rst_n` is low |
+| SLEEP | `pre_hi`/`pre_lo` closed to the reference that each code bit selects, `share` open, `arm` low, `fire` low | while `en` or `rst_n` is low |
 | READY | as SLEEP, with `ready` high when no trig is pending | until a trig is pending |
 | SHARE | precharge opened, `share` closed half a cycle later | 2 cycles |
-| FIRE | `arm` high and `park` low, `fire` rising half a cycle later | 1 cycle |
-| RECHARGE | `share` opened, `fire` falling half a cycle later, then `arm` low, `park` high and precharge closed at the start of the second cycle | 2 cycles, then READY |
+| FIRE | `arm` high, `fire` rising half a cycle later | 1 cycle |
+| RECHARGE | `share` opened, `fire` falling half a cycle later, then `arm` low and precharge closed at the start of the second cycle | 2 cycles, then READY |
 
-The state register holds 000 in SLEEP and READY, 100 and 110 in SHARE, 111 in FIRE, and 011 and 001 in RECHARGE. Only one bit changes per step, which makes the decodes for `arm` and `park` glitch-free. `arm` is high in 111 and 011, so it stays high while the return edge runs. Each step shifter holds its node low until its own start step has fallen, and only then does `arm` low open its precharge. With `arm` falling before `fire`, every precharge device fought its shifter's pull-down from the falling `arm` until the return edge arrived, about 5 ns. In the `pulse` runs at tt, VDD gave 11.35 pJ from 276 to 280 ns with that order (clean-clone run of commit 00e83b8) and 0.34 pJ with this one (a `signoff sim` run on the schematic). Every shifter node is now precharged at once when `arm` falls, so each leg sees its start and stop inputs move together; in the same run this drew 16.7 pJ from VDD within 2 ns and put a 19 mV glitch on RFOUT. That race is still open. SLEEP and READY share the code 000 and differ only in the synchronised `en`.
+The state register holds 000 in SLEEP and READY, 100 and 110 in SHARE, 111 in FIRE, and 011 and 001 in RECHARGE. Only one bit changes per step, which makes the decode for `arm` glitch-free. `arm` is high in 111 and 011, so it stays high while the return edge runs. Each step shifter holds its node low until its own start step has fallen, and only then does `arm` low open its precharge. With `arm` falling before `fire`, every precharge device fought its shifter's pull-down from the falling `arm` until the return edge arrived, about 5 ns; in the `pulse` runs at tt VDD gave 11.35 pJ from 276 to 280 ns with that order (clean-clone run of commit 00e83b8) and 0.34 pJ with this one. When every shifter node was then precharged at once as `arm` fell, each leg saw its start and stop inputs move together, which drew 16.7 pJ from VDD within 2 ns and put a 19 mV glitch on RFOUT. The shifters are now precharged three units at a time in chain order (`se_order` in the core): with that, VDD gives 4.91 pJ within 2 ns of `arm` falling and RFOUT moves by less than 0.1 mV (`pulse` bench at tt, clean-clone run of commit 7b724dd). SLEEP and READY share the code 000 and differ only in the synchronised `en`.
 
 ## Ports
 
@@ -32,10 +32,9 @@ The SPICE netlist `build/logic/se_sequencer.spice` has one subcircuit, `.subckt 
 | 35 | `share` | out | closes every bank onto its unit's supply |
 | 36 | `arm` | out | enables the window combiners |
 | 37 | `fire` | out | the edge that runs down the delay chain |
-| 38 | `park` | out | holds the PA drain at rest through a weak device |
-| 39 | `ready` | out | high when awake with no trig pending. A trig sent then is not merged with an earlier one |
-| 40 | `VDD` | supply | |
-| 41 | `VSS` | supply | |
+| 38 | `ready` | out | high when awake with no trig pending. A trig sent then is not merged with an earlier one |
+| 39 | `VDD` | supply | |
+| 40 | `VSS` | supply | |
 
 The Verilog netlist `build/logic/se_sequencer.v` has the same ports as the RTL and no supply pins.
 
@@ -47,11 +46,11 @@ All steps of a pulse are tied to the clock edge P0 on which the state register e
 |---|---|---|
 | 0 ns | rising | precharge lines open |
 | 5 ns | falling | `share` closes |
-| 20 ns | rising | `arm` high, `park` low |
+| 20 ns | rising | `arm` high |
 | 25 ns | falling | `fire` rises |
 | 30 ns | rising | `share` opens |
 | 35 ns | falling | `fire` falls, and its return edge runs |
-| 40 ns | rising | `arm` low, `park` high, precharge lines close |
+| 40 ns | rising | `arm` low, precharge lines close |
 | 50 ns | rising | READY, state register clock stopped |
 
 `en` passes two flops. A `trig` passes two flops and an edge detector, in parallel with `en`. Both paths end on the second rising `clk` edge after `en`, and P0 is the edge after that. `fire` therefore rises 45 ns after the first rising `clk` edge that follows `en`. When the host restarts `clk` together with `en`, that edge comes 0 to 10 ns after `en`, and `en` to `fire` is 45 to 55 ns against the 100 ns limit. A trig sent in READY opens the precharge lines 20 to 30 ns later.
@@ -92,12 +91,12 @@ These feedback paths are deliberate combinational loops through kit cells. They 
 | `sg13g2_dfrbpq_1` | 12 | synchronisers, pending, `ready`, state, half-cycle flops |
 | `sg13g2_lgcp_1` | 1 | clock gate of the state register |
 | `sg13g2_nor3_1` | 21 | precharge drivers, one decode |
-| `sg13g2_inv_1` | 16 | code inverters, clock inverters, `park`, request logic |
+| `sg13g2_inv_1` | 16 | code inverters, clock inverters, request logic |
 | `sg13g2_nor4_1`, `sg13g2_and4_1` | 5, 2 | precharge-low tree and `share` |
-| other logic | 8 | request and clock-enable logic, `arm`, reset AND, precharge gate |
+| other logic | 9 | request and clock-enable logic, `arm`, reset AND, precharge gate |
 | `sg13g2_tiehi` | 1 | constant input of the first `en` flop |
 
-This comes to 66 cells and 1061 µm² of cell area, 588 µm² of it in flip-flops (`stat` in `build/logic/synth.log`). All outputs come from X1 cells, and no simulation so far has put a line load on them.
+This comes to 67 cells and 1070 µm² of cell area, 588 µm² of it in flip-flops (`stat` in `build/logic/synth.log`). All outputs come from X1 cells, and no simulation so far has put a line load on them.
 
 ## Verification
 
@@ -113,14 +112,14 @@ This comes to 66 cells and 1061 µm² of cell area, 588 µm² of it in flip-flop
 - `rst_n` dropped during FIRE with `clk` running
 - at each simulation delta, `pre_hi` and `pre_lo` of a bit are not both high, and no precharge line is high together with `share`
 - the interlocks under `force`: `share` forced high opens all precharge lines, a line forced high opens the other line of its bit, and a precharge line forced high during SHARE opens `share`
-- `park` is the complement of `arm`, `fire` rises only while `arm` is high and falls only while `arm` is low, and no output is unknown after reset
+- `fire` rises only while `arm` is high and falls only while `arm` is low, and no output is unknown after reset
 
 `tb_se_sequencer_reset.sv` powers up with `rst_n` high and all other inputs unknown, then lowers `en`. It repeats this with `en` high and `rst_n` low, releases the reset, makes one pulse and puts the sequencer to sleep. It counts the output bits that are unknown at each of these points.
 
 | Run | `failures` | `unknown_outputs` | Checks | Pulses |
 |---|---|---|---|---|
-| `bash benches/logic/run.sh` (RTL) | 0 | 0 | 1476 | 84 |
-| `bash benches/logic/run.sh gates` | 0 | 0 | 1476 | 84 |
+| `bash benches/logic/run.sh` (RTL) | 0 | 0 | 1640 | 84 |
+| `bash benches/logic/run.sh gates` | 0 | 0 | 1640 | 84 |
 
 The kit's cell Verilog cannot be read by Icarus as it is. Its specify blocks use `ifnone` with edge-sensitive paths, which Icarus 13 rejects, and its timing checks are what drive the cells' `delayed_*` nets. `benches/logic/cell_models.py` therefore writes a copy without the specify blocks, with each `delayed_X` tied to its pin `X`. Both the RTL and the gate-level runs use this copy, since the RTL instantiates kit cells too. All cells have zero delay in it, so these runs check function and the order of events, not timing.
 
@@ -131,21 +130,21 @@ The kit's cell Verilog cannot be read by Icarus as it is. Its specify blocks use
 | Figure | Value | Expected |
 |---|---|---|
 | `en_to_fire_ns` | 50.30 | 50 |
-| `open_to_share_ns` | 4.72 | 5 |
+| `open_to_share_ns` | 4.70 | 5 |
 | `share_closed_ns` | 24.98 | 25 |
 | `share_to_close_ns` | 10.36 | 10 |
-| `arm_to_fire_ns` | 4.87 | 5 |
+| `arm_to_fire_ns` | 4.89 | 5 |
 | `fire_width_ns` | 10.00 | 10 |
-| `arm_low_to_fire_ns` | 4.87 | 5 |
-| `sleep_pre_hi1_v`, `sleep_pre_lo0_v`, `sleep_park_v` | 1.20 | `vdd` |
+| `arm_low_to_fire_ns` (fire falls before arm) | -5.14 | -5 |
+| `sleep_pre_hi1_v`, `sleep_pre_lo0_v` | 1.20 | `vdd` |
 | `sleep_pre_lo1_v`, `sleep_share_v` | 0.00 | 0 |
-| `ready_v`, `ready_pre_hi1_v`, `ready_park_v` | 1.20 | `vdd` |
+| `ready_v`, `ready_pre_hi1_v` | 1.20 | `vdd` |
 | `ready_pre_lo1_v`, `ready_share_v` | 0.00 | 0 |
 
-The run took 56 to 85 s of CPU time on one thread, depending on the load of the machine.
+The figures are from a run of the present netlist on 2026-12-23, which took 54 s of CPU time on one thread.
 
 ## Limits
 
-- Dropping `en` during FIRE lowers `arm` and `fire` together, so the return edge is not held back until `arm` is low. `park` rises at the same time.
+- Dropping `en` during FIRE lowers `arm` and `fire` together, so the return edge is not held back until `arm` is low.
 - No static timing analysis has been run. The paths have at least half a clock cycle (5 ns), and the ngspice run shows about 0.3 ns from `clk` to `fire`.
 - Only the tt corner has been simulated in ngspice.

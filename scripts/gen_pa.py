@@ -249,9 +249,9 @@ def driver_bench():
               "let edge_low = v(mid)[0]*0.4",
               "let edge_high = v(mid)[0]*1.6"]
     gates = {"y": ("gy", "rise"), "y0": ("gy0", "rise"), "x": ("gx", "fall")}
+    edges = {"edge_y_open": ("gy", "rise"), "edge_y_close": ("gy", "fall"), "edge_x_open": ("gx", "fall"), "edge_x_close": ("gx", "rise")}
     for index, width in enumerate(widths):
-        a, b = (starts[index] - 300, starts[index] + 1500)
-        span = f"from={a:.0f}p to={b:.0f}p"
+        span = f"from={starts[index] - 300:.0f}p to={starts[index] + 1500:.0f}p"
         suffix = "" if index == 0 else f"_{width:.0f}"
         for path, (gate, opening) in gates.items():
             closing = "fall" if opening == "rise" else "rise"
@@ -275,11 +275,7 @@ def driver_bench():
                   f"let combiner_window{suffix}_ps = (in_close_y{index} - in_open_y{index})*1e12",
                   f"print window_y{suffix}_pct window_x{suffix}_pct combiner_window{suffix}_ps",
                   "end"]
-    lines.append("* 20 to 80 % edges at the gates, each window")
-    edges = {"edge_y_open": ("gy", "rise"), "edge_y_close": ("gy", "fall"), "edge_x_open": ("gx", "fall"), "edge_x_close": ("gx", "rise")}
-    for index, width in enumerate(widths):
-        suffix = "" if index == 0 else f"_{width:.0f}"
-        span = f"from={starts[index] - 300:.0f}p to={starts[index] + 1500:.0f}p"
+        lines.append(f"* 20 to 80 % edges at the gates, window {index}")
         for edge_name, (gate, direction) in edges.items():
             name = f"{edge_name}{suffix}"
             first, last = ("edge_low", "edge_high") if direction == "rise" else ("edge_high", "edge_low")

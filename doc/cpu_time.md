@@ -11,6 +11,6 @@ One ngspice run is one thread. The figures below are the wall times of the runs 
 | sleep | 1 | 15.9 min | 16 min | the whole transmitter in power-down, measured in its third microsecond |
 | logic | 1 | under 1 s | | the sequencer's two Icarus benches |
 
-The whole run took 4106 s (68.4 minutes), against the 60 minutes of the clean-clone run of 8cd636e and the 35 minutes aimed at, so the CI time is not met and stays listed. The sum of the runs is about 580 minutes of wall time on eight cores, so the run is bound by CPU, not by any one bench. The pulse bench is half of it. Its trials are pulses of one transient now, but at tt only the nominal run kept its first code; every other run needed a second trial and ss_hot and tt sample 1 a third, and each trial is a whole pulse with its bounded time step over the burst. The time step is also bounded to 0.4 ns everywhere else in the whole-transmitter decks (design failure notes); its cost was not measured apart.
+The whole run took 4106 s (68.4 minutes; a second clean-clone run, of aa24a71, whose only change to what CI runs is the order of the driver bench's measures, took 4109 s with the same figures), against the 60 minutes of the clean-clone run of 8cd636e and the 35 minutes aimed at, so the CI time is not met and stays listed. The sum of the runs is about 580 minutes of wall time on eight cores, so the run is bound by CPU, not by any one bench. The pulse bench is half of it. Its trials are pulses of one transient now, but at tt only the nominal run kept its first code; every other run needed a second trial and ss_hot and tt sample 1 a third, and each trial is a whole pulse with its bounded time step over the burst. The time step is also bounded to 0.4 ns everywhere else in the whole-transmitter decks (design failure notes); its cost was not measured apart.
 
 The block benches are not part of `signoff run`, as no row uses them. In the `signoff sim` runs of this work one run at one corner took about 1.5 minutes (driver), 30 to 41 s of CPU (pa), 2 to 3 s (mn_ac) and 8 to 10 minutes (combiner).

@@ -89,7 +89,7 @@ Block benches (schematic, one `signoff sim signoff/sonedge.toml BENCH` run of th
 
 | Port | Direction | Description |
 |---|---|---|
-| VDD, VSS | supply | 1.14 to 1.32 V |
+| VDD, VSS | supply | 1.14 to 1.32 V at the macro's pins, held there while the burst draws its current. The macro has no VDD decoupling of its own, and every figure here comes from benches that drive VDD from an ideal source, so the host must decouple VDD at the macro |
 | VREFH | reference | 1.1 V from the host; benches feed it through 100 Ω |
 | VREFL | reference | 0.6 V from the host; benches feed it through 100 Ω. It carries no PA current, but it must sink current as well as source it, because banks precharged to 1.1 V return their charge to it after each pulse: in the tt run above it sank 23.5 µA on average and 2.21 mA at peak (`vrefl_sink_avg_ua`, `vrefl_sink_peak_ma` of the `pulse` bench) |
 | VPA | bias | 0.6 V for the PA drain, from the host through its own pad; every bench feeds it through a bond wire of 1 nH and 0.5 Ω. The macro decouples it on chip (se_bias). In the tt run above it gave 81.5 µA on average over the 250 ns period and 19.5 mA at peak (`vpa_avg_ua`, `vpa_peak_ma`), and 0.007 µW in power-down |
@@ -98,7 +98,7 @@ Block benches (schematic, one `signoff sim signoff/sonedge.toml BENCH` run of th
 | rst_n | input | asynchronous reset, active low |
 | en | input | wake when high, power-down when low |
 | trig | input | a rising edge requests one pulse (4 MHz PRR nominal) |
-| code[9:0] | input | range [9], coarse [8:4] and fine [3:0], static while en is high |
+| code[9:0] | input | range [9], coarse [8:4] and fine [3:0], static while en is high. A code holds fc only near the temperature at which it was found (at ss and 1.14 V, 7.0 GHz takes code 782 at 85 °C and 838 at -40 °C in the `pulse` runs above), so the host must find the code again as the temperature changes |
 | amp[63:0] | input | 4 bits per carrier cycle (amp[4c+b] is bit b of cycle c, the pull-down of unit 2c), static while en is high |
 | ready | output | a trig will be accepted |
 
